@@ -1,0 +1,30 @@
+closed-loop bandwidth, clock held high
+.include cells/chopamp.spice
+.param vcm=0.9
+
+* supply
+vdd vdd 0 {vdd}
+
+* bridge, 1 kohm source, reference node through a buffer
+vbr brref 0 {vcm}
+vsig sig brref dc 0 ac 1
+rsig sig inp 1k
+eref ref 0 brref 0 1
+
+* clock held high behind 1 kohm
+vclk clksrc 0 {vdd}
+rclk clksrc clk 1k
+
+xdut inp ref out clk vdd 0 chopamp
+cl out 0 10p
+
+.ac dec 40 10 10meg
+.control
+run
+meas ac g0_db find vdb(out) at=100
+let g3_db = g0_db - 3
+meas ac f3db when vdb(out)=g3_db fall=1
+let bw = f3db/1e3
+echo "bw_khz = $&bw"
+.endc
+.end

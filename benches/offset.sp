@@ -1,0 +1,31 @@
+residual offset and ripple, chopping
+.include cells/chopamp.spice
+.param vcm=0.9 duty=0.5
+
+* supply
+vdd vdd 0 {vdd}
+
+* bridge at balance, 1 kohm source, reference node through a buffer
+vbr brref 0 {vcm}
+vsig sig brref 0
+rsig sig inp 1k
+eref ref 0 brref 0 1
+
+* 250 kHz clock, 5 ns edges, behind 1 kohm, duty taken at the 50 % crossings
+vclk clksrc 0 pulse(0 {vdd} 1u 5n 5n {duty*4u - 5n} 4u)
+rclk clksrc clk 1k
+
+xdut inp ref out clk vdd 0 chopamp
+cl out 0 10p
+
+* settled by 80 us, then ten chop periods
+.tran 10n 120u 0 20n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let vo = v(out) - v(ref)
+let vi = v(sig) - v(ref)
+wrdata chopped.txt vo vi
+.endc
+.end

@@ -1,0 +1,63 @@
+* chopped first stage: input chopper, lvt pair, tail, lvt loads, demodulator
+.subckt chop_stage inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss
+
+* input chopper
+* ph1 puts inp on the gate of m2, whose drain feeds o1 in ph1, so the loop gain stays negative
+* nmos L = 1 um for VT at ss cold and mid-rail, W = 40 um for ron near 1.5 kohm there
+* pmos halves carry little current at vcm 0.72 to 0.90 V and are sized to cancel the nmos charge
+xsi1n inp ph1 g2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsi1p inp ph1b g2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsi2n inn ph1 g1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsi2p inn ph1b g1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsi3n inp ph2 g1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsi3p inp ph2b g1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsi4n inn ph2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsi4p inn ph2b g2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* input pair
+* 10 uA a side, 0.25 uA/um at gm/ID near 17 in the tt table, gm1 near 170 uS for the white-noise floor
+* L = 4 um holds gm/gds near 165 against lvt dibl, so A1 stays above 42 dB
+xm1a d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1b d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2a d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2b d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* tail
+* eight bias units, 20 uA
+xmt1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loads
+* lvt, since pfet_01v8 near 1.17 V |VT| cold leaves the pair in triode at 1.6 V
+* 5 uA a finger, gm/ID near 7.5, so the loads add little noise; L = 4 um for gds; stage2 repeats this finger
+xm3a d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm3b d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm4a d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm4b d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* demodulator
+* swaps the diode connection and the output between d1 and d2, so the load mismatch is chopped too
+* the switches carry no dc current; same sizing point as the input chopper, nodes near 0.8 V
+xsd1n d1 ph1 g vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsd1p d1 ph1b g vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsd2n d2 ph1 o1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsd2p d2 ph1b o1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsd3n d2 ph2 g vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsd3p d2 ph2b g vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsd4n d1 ph2 o1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsd4p d1 ph2b o1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* estimated wire loads
+cw1 g1 vss 10f
+cw2 g2 vss 10f
+cw3 d1 vss 15f
+cw4 d2 vss 15f
+cw5 g vss 20f
+cw6 tail vss 10f
+.ends chop_stage

@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each entry gives what failed, the run that showed it, the cause and the fix.
+
+First-stage gain under budget
+-----------------------------
+
+The stage bench gave A1 = 37.7 dB at tt with the pair at L = 2 um and the load
+fingers at L = 2 um, against the budget of 42 dB. The pair's gm/gds was about
+115 at 2.5 uA a finger, lower than the plan assumed, because of the lvt
+device's DIBL. The pair and load fingers were made 4 um long (pair W 20 um,
+load W 14 um), which gives 42.8 to 44.0 dB over the stage row's points.
+
+Chopper switches too weak at ss
+-------------------------------
+
+The switch bench gave 5.3 kOhm at ss, -40 C, 1.6 V and vcm 0.90 V for a gate
+of W 12 um, L 1 um. The NMOS half has only about 0.15 V of overdrive there and
+the PMOS half barely conducts. The switches were widened to W 40 um, which
+gives 1.6 kOhm.
+
+White noise over the limit
+--------------------------
+
+The noise bench gave 39 nV/rtHz at 250 kHz at tt, rising with frequency. The
+rise came from flicker noise of the bias on vbn, which modulates the
+second-stage sink. It reaches the input divided by the first stage's gain at
+250 kHz, which Cc makes small. The tail current was doubled to 20 uA (gm1 near
+170 uS) and the second-stage device was cut to eight load fingers so that the
+stage keeps 40 uA. With the feedback tap at 1 kOhm (below) the bench gives
+24 to 26 nV/rtHz over the corners.
+
+Systematic offset from charge injection
+---------------------------------------
+
+The offset bench gave -90.6 uV without mismatch at tt, against -38 uV with the
+clock held. Setting the bench's source resistance to 1.98 kOhm moved it to
+-48.8 uV, which showed that the input chopper's injected charge flows as a net
+current through the unequal source resistances of inp (1 kOhm bridge) and inn
+(about 2 kOhm of feedback tap). Widening the PMOS halves reduced the error but
+depended on supply and common mode. The feedback network was rebuilt so that
+fb sees 0.99 kOhm (Rf of two strings of 99 units, Rg of two units in
+parallel), which gives -31 uV at tt.
+
+Tail and sink at unequal drain voltages
+---------------------------------------
+
+The frozen bench gave v(o1) - v(g) = -6 mV at tt with the bias unit at L = 2 um.
+The tail's drain sits near 0.36 V and the sink's at the output, near 0.9 V, so
+the sink carries a few percent more current per unit and pulls o1 below g.
+This error lies after the demodulator and is not chopped. The bias unit was
+made 4 um long (W 8 um), which brings it to -3.6 mV, -23 uV at the input.
+
+Stretch rows missed with Cc of 8 pF
+-----------------------------------
+
+The first whole sign-off run missed both stretch rows: 33 degrees of
+unity-gain phase margin at ff and 97 mVpp of ripple at tt (|mean| + 3 sigma).
+Both follow from the unity-gain bandwidth of about 2.5 MHz that the doubled
+tail current gave. Cc was raised to 16 pF, which gives 59 degrees and 49 mVpp
+and leaves the closed-loop bandwidth at 12.5 kHz at ss.
+
+Noise over the limit again with Cc of 16 pF
+-------------------------------------------
+
+With the larger Cc the first stage has half the gain at 250 kHz, and the bias
+noise through the sink brought the noise bench to 33.8 nV/rtHz at tt. The sink
+gates now take vbn through a 1 MOhm res_high_po and about 6 pF of
+nfet_01v8_lvt gate, a pole near 27 kHz, which gives 20 to 22.7 nV/rtHz over
+the corners.

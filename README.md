@@ -1,0 +1,130 @@
+# lignin-chop
+
+lignin-chop is a chopper-stabilised two-stage Miller amplifier, delivered as
+hard IP for resistive-bridge sensor chips on SKY130. It is non-inverting with a
+gain of 100 set by on-chip res_high_po feedback, runs from 1.6 to 1.98 V over
+-40 to 85 C, and holds the input-referred offset to 100 uV without trim. The
+first stage is chopped at 250 kHz: the input chopper swaps the inputs at the
+gates of an nfet_01v8_lvt pair, and the demodulating chopper swaps the diode
+connection and the output between the pair's two drains, so the offset and
+1/f noise of both the pair and its pfet_01v8_lvt loads are moved to the
+chopping frequency and integrated away by the Miller capacitor.
+
+```
+ bridge --1k-- inp --[input chopper]--[lvt pair]--d1,d2--[demodulator]--+-- g (diode side)
+                          |                                             +-- o1 --[stage2]--+-- out
+ fb ------------- inn ----+                          lvt loads on g      Cc 16 pF, Rz      |
+  ^                                                                                       |
+  +------------------------ fbnet: Rf 99 kOhm (out to fb), Rg 1 kOhm (fb to ref) ---------+
+ clk 250 kHz --[clkgen]-- ph1 ph1b ph2 ph2b        [bias] -- vbn (tail, sink)
+```
+
+In ph1 the input chopper puts inp on the gate of the pair device whose drain
+is switched to o1, and the other drain is the diode side; ph2 swaps both. The
+second stage is a common-source pfet_01v8_lvt made of eight copies of the load
+finger, so its current density equals the loads' and o1 sits at g. The tail
+and the second-stage sink are copies of one bias unit from a constant-gm beta
+multiplier with start-up.
+
+## Results
+
+All figures come from `signoff run signoff/chopamp.toml` in `.ci/run` on a
+clean clone on 2026-12-25, on the schematic netlists with estimated wire loads
+(no layout is extracted yet). Each is the worst case over the row's corners and
+points. The offset and ripple rows give |mean| + 3 sigma over 20 fixed-seed
+mismatch samples, and the gain mismatch row the range of its 20 samples.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| residual offset, chopping | within +/-100 uV | -75.0 uV | ss, 1.6 V, -40 C | schematic, 20 samples |
+| residual offset at vcm 0.72 V | within +/-100 uV | -81.1 uV | ss, 1.6 V, 85 C | schematic, 20 samples |
+| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -80.0 uV | ss, 1.6 V, -40 C, 49.7 % | schematic, 20 samples |
+| offset with clocks frozen (reported) | none | -3.02 mV | tt, 1.6 V, -40 C | schematic, 20 samples |
+| closed-loop gain, typical | 38.8 to 40.2 dB | 39.70 dB | tt, vcm 0.72 and 0.90 V | schematic |
+| closed-loop gain, every corner | 38.8 to 40.2 dB | 39.69 to 39.70 dB | all | schematic |
+| closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.56 to 39.84 dB | tt, vcm 0.90 V | schematic, 20 samples |
+| -3 dB bandwidth | 10 kHz or more | 12.5 kHz | ss | schematic |
+| loop phase margin | 60 deg or more | 91.1 deg | tt | schematic |
+| unity-gain phase margin (stretch) | 50 deg or more | 59.1 deg | ff | schematic |
+| white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 22.7 nV/rtHz | ff | schematic |
+| bias start-up from a 10 us ramp | 20 us or less | 10.1 us | ss, 1.6 V | schematic |
+| supply current | 120 uA or less | 65.2 uA | tt | schematic |
+| output ripple (stretch) | 60 mVpp or less | 49.1 mVpp | tt | schematic, 20 samples |
+| model ripple against transistors | 20 % or less | not built | | |
+| first-stage gain A1 | 42 dB or more | 42.8 dB | ff, 1.6 V, 85 C, vcm 0.90 V | schematic |
+| pair VDS - VDSsat | 50 mV or more | 390 mV | ss, 1.6 V, -40 C, vcm 0.90 V | schematic |
+| tail VDS - VDSsat | 50 mV or more | 79 mV | ff, 1.6 V, 85 C, vcm 0.72 V | schematic |
+| switch on-resistance | 2 kOhm or less | 1.59 kOhm | ss, 1.6 V, vcm 0.90 V | switch devices alone |
+| clock non-overlap | 3 to 10 ns | 4.3 to 8.4 ns | ff to ss | schematic |
+| phase-to-complement skew | 1 ns or less | 0.14 ns | ss | schematic |
+
+The offset rows at 0.72 V and at the duty-cycle ends, the gain mismatch row and
+the last six rows are
+the project's own, on the design budgets. The pending
+list (`signoff/pending`) holds the model, the drawn core and the other parts not
+built yet, so the run ends in SIGNOFF OPEN.
+
+## Ports
+
+The IP is `chopamp` in `cells/chopamp.spice`; `amp` is the open-loop core.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp | input | bridge signal node, through the bridge's source resistance of about 1 kOhm |
+| ref | input | bridge reference node, driven by a buffer; the feedback network returns here |
+| out | output | amplifier output, gain 100 from inp - ref; load up to 10 pF |
+| clk | input | 250 kHz chopping clock, rail to rail; duty cycle 50 +/- 0.3 % (a divide-by-two output, for example). A high clk holds ph1 |
+| vdd | supply | 1.6 to 1.98 V |
+| vss | supply | ground and substrate |
+
+The duty cycle matters because the first-stage offset averages to
+Vos1 (2D - 1) after demodulation: 1 % of duty error on a 3.5 mV stage offset
+gives 70 uV at the input. The offset rows run at 49.7 % and 50.3 % as well.
+
+The source resistance at inp must match the 0.99 kOhm that fbnet presents at
+inn. The input chopper injects charge into both inputs at every edge, and the
+net current this draws gives an offset wherever the two source resistances
+differ. A trial run of the offset bench at tt with 1.98 kOhm at inp, against
+1 kOhm, moved the offset by 42 uV (schematic, no mismatch).
+
+| Cell | Ports | Contents |
+|---|---|---|
+| chop_stage | inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss | input chopper, lvt pair, tail, lvt loads, demodulator |
+| stage2 | o1 out vbn vdd vss | lvt PMOS common source, NMOS sink, Cc, Rz |
+| bias | vbn vdd vss | constant-gm beta multiplier with start-up |
+| clkgen | clk ph1 ph1b ph2 ph2b vdd vss | input buffer, non-overlap latch, drivers |
+| fbnet | out fb ref vss | 200 res_high_po units of 2 kOhm, bodies on vss |
+
+## Commands
+
+    make run      # chopped typical-corner transient: gain, offset, ripple and supply current
+    make check    # pytest, then signoff run on every configuration in signoff/
+
+Both install the Python packages they need first (`requirements.txt`).
+`make gmid` builds the gm/ID tables in `build/gmid/`. CI runs `.ci/run`, which
+installs what it uses and calls `make check`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build
+machines. It runs every bench of `signoff/chopamp.toml` at the typical, slow
+and fast corners, with fixed-seed mismatch where a row asks for it, and holds
+each figure to the specification's limits, which are kept unchanged in
+`signoff/chopamp.limits.toml`. Only a last line of SIGNOFF PASS means signed
+off. SIGNOFF OPEN means that everything that failed is listed, with its
+reason, in `signoff/pending`.
+
+## Devices
+
+The circuit uses sky130_fd_pr__nfet_01v8, pfet_01v8 and nfet_01v8_lvt, and also
+pfet_01v8_lvt. The loads and the second-stage device are pfet_01v8_lvt because
+pfet_01v8 has |VT| near 1.17 V at -40 C, which would leave the input pair in
+triode at 1.6 V and vcm 0.90 V. `tools/gmid.py` therefore builds gm/ID tables
+of all four devices at tt, ss and ff, and the device sizes in `cells/` come
+from them.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the row that covers each finding
+- `doc/failures.rst`: design failures met so far, with cause and fix
+- `doc/runs.rst`: the counted run table of the sign-off run
