@@ -10,11 +10,16 @@ The deck ends its transient with
     wrdata chopped.txt vo vi
 
 which leaves $SIGNOFF_DIR/chopped.txt: a header line "time vo vi", then one
-line of three numbers (s, V, V) for every time point, in time order.
+line of three numbers (s, V, V) for every time point, in time order. The
+offset deck also writes $SIGNOFF_DIR/gain.txt, one line
+"closed_loop_gain = NUMBER" from an .ac at 10 Hz of the same netlist and
+sample with the clock held.
 
     python3 benches/chopped.py offset --period-us 4 --end-us 120 --periods 10
-        vos_uv       mean of vo over the periods that end at 120 us, divided by 100
-        ripple_mvpp  mean over those periods of the peak-to-peak vo in each
+        vos_uv            mean of vo over the periods that end at 120 us, divided by
+                          the closed-loop gain of gain.txt
+        ripple_mvpp       mean over those periods of the peak-to-peak vo in each
+        closed_loop_gain  the gain that vos_uv was divided by
 
     python3 benches/chopped.py gain --period-us 4 --end-us 120 --end-us 240 --periods 10
         gain_db      20 log10 of the vo step over the vi step, each the mean over
@@ -34,9 +39,12 @@ from pathlib import Path
 
 import numpy as np
 
-CLOSED_LOOP_GAIN = 100
 MIN_POINTS_PER_PERIOD = 20
 HEADER = ["time", "vo", "vi"]
+GAIN_NAME = "closed_loop_gain"
+
+# a gain of 100 set by the feedback network, so anything outside this range is a broken run
+GAIN_RANGE = (10.0, 1000.0)
 
 
 class RecordError(Exception):
@@ -72,6 +80,29 @@ def parse_record(text):
         line = int(np.argmax(np.diff(time) < 0)) + 3
         raise RecordError(f"time goes back at line {line}")
     return time, vo, vi
+
+
+def parse_gain(text):
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) != 1 or len(lines[0]) != 3 or lines[0][0] != GAIN_NAME or lines[0][1] != "=":
+        raise RecordError(f"the gain file does not hold one line '{GAIN_NAME} = NUMBER'")
+    try:
+        gain = float(lines[0][2])
+    except ValueError:
+        raise RecordError(f"the closed-loop gain {lines[0][2]!r} is not a number") from None
+    if not math.isfinite(gain) or not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise RecordError(f"the closed-loop gain {gain:g} lies outside {GAIN_RANGE[0]:g} to {GAIN_RANGE[1]:g}")
+    return gain
+
+
+def read_gain(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise RecordError(f"{path} is not text") from None
+    return parse_gain(text)
 
 
 def read_record(path):
@@ -143,11 +174,12 @@ def mean_swing(time, values, start, end, count):
 
 # figures
 
-def offset_figures(time, vo, period, end, count):
+def offset_figures(time, vo, period, end, count, gain):
     start, end = window(time, period, end, count)
     return {
-        "vos_uv": average(time, vo, start, end) / CLOSED_LOOP_GAIN * 1e6,
+        "vos_uv": average(time, vo, start, end) / gain * 1e6,
         "ripple_mvpp": mean_swing(time, vo, start, end, count) * 1e3,
+        "closed_loop_gain": gain,
     }
 
 
@@ -181,24 +213,28 @@ def main(arguments=None):
                         help="end of an averaging window (offset: once, gain: before and after the step)")
     parser.add_argument("--periods", type=int, default=10, help="whole periods a window holds (default %(default)s)")
     parser.add_argument("--file", type=Path, help="record (default $SIGNOFF_DIR/chopped.txt)")
+    parser.add_argument("--gain-file", type=Path, help="closed-loop gain, offset only (default $SIGNOFF_DIR/gain.txt)")
     options = parser.parse_args(arguments)
 
     wanted = {"offset": 1, "gain": 2}[options.mode]
     if len(options.end_us) != wanted:
         parser.error(f"{options.mode} takes --end-us {wanted} time{'s' if wanted > 1 else ''}")
 
+    def default(path, name):
+        if path is not None:
+            return path
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise RecordError(f"SIGNOFF_DIR is not set and no file is given for {name}")
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+
     try:
-        path = options.file
-        if path is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise RecordError("SIGNOFF_DIR is not set and no --file is given")
-            path = Path(os.environ["SIGNOFF_DIR"]) / "chopped.txt"
-        time, vo, vi = read_record(path)
+        time, vo, vi = read_record(default(options.file, "chopped.txt"))
 
         period = options.period_us / 1e6
         ends = [end / 1e6 for end in options.end_us]
         if options.mode == "offset":
-            figures = offset_figures(time, vo, period, ends[0], options.periods)
+            gain = read_gain(default(options.gain_file, "gain.txt"))
+            figures = offset_figures(time, vo, period, ends[0], options.periods, gain)
         else:
             figures = gain_figures(time, vo, vi, period, ends, options.periods)
     except RecordError as error:

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * bridge at balance, 1 kohm source, reference node through a buffer
 vbr brref 0 {vcm}
-vsig sig brref 0
+vsig sig brref dc 0 ac 1
 rsig sig inp 1k
 eref ref 0 brref 0 1
 
@@ -18,18 +18,23 @@ rclk clksrc clk 1k
 xdut inp ref out clk vdd 0 chopamp
 cl out 0 10p
 
-* operating point, then a short held transient to confirm it
-.tran 10n 20u
 .control
+* closed-loop gain at 10 Hz of this netlist and sample, for the input referral
+ac lin 1 10 10
+let gain = abs(v(out))/abs(v(sig) - v(brref))
+set gain = $&gain
+echo "closed_loop_gain = $gain"
+
+* operating point, then a short held transient to confirm it
 op
-let vos_op = 1e4*(v(out) - v(ref))
+let vos_op = 1e6*(v(out) - v(ref))/$gain
 echo "vos_op_uv = $&vos_op"
-run
+tran 10n 20u
 meas tran vo_avg avg v(out) from=15u to=20u
 meas tran vr_avg avg v(ref) from=15u to=20u
 meas tran o1_avg avg v(xdut.xamp.o1) from=15u to=20u
 meas tran g_avg avg v(xdut.xamp.xcs.g) from=15u to=20u
-let vos = 1e4*(vo_avg - vr_avg)
+let vos = 1e6*(vo_avg - vr_avg)/$gain
 let o1_g = 1e3*(o1_avg - g_avg)
 echo "vos_uv = $&vos"
 echo "o1_minus_g_mv = $&o1_g"

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 
 * bridge at balance, 1 kohm source, reference node through a buffer
 vbr brref 0 {vcm}
-vsig sig brref 0
+vsig sig brref dc 0 ac 1
 rsig sig inp 1k
 eref ref 0 brref 0 1
 
@@ -18,10 +18,14 @@ rclk clksrc clk 1k
 xdut inp ref out clk vdd 0 chopamp
 cl out 0 10p
 
-* settled by 80 us, then ten chop periods
-.tran 10n 120u 0 20n
 .control
-run
+* closed-loop gain of this netlist and sample at 10 Hz, clock held low, for the input referral
+ac lin 1 10 10
+let gain = abs(v(out))/abs(v(sig) - v(brref))
+echo "closed_loop_gain = $&gain" > gain.txt
+
+* settled by 80 us, then ten chop periods
+tran 10n 120u 0 20n
 set wr_singlescale
 set wr_vecnames
 let vo = v(out) - v(ref)

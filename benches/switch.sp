@@ -1,20 +1,46 @@
-on-resistance of one chopper transmission gate
+on-resistance of the input chopper and the demodulator of chop_stage
 .param vcm=0.9
 
-* supply and phase
+* supply and both phases held on
+* with ph1 and ph2 on together, inp reaches inn through two paths of two input switches each,
+* and o1 reaches d1 and d2 through one demodulator switch each, so each path's resistance is
+* that of one switch at the cell's own bias
 vdd vdd 0 {vdd}
-vph ph 0 {vdd}
-vphb phb 0 0
+vph1 ph1 0 {vdd}
+vph1b ph1b 0 0
+vph2 ph2 0 {vdd}
+vph2b ph2b 0 0
 
-* the devices of one input-chopper gate of chop_stage
-va a 0 {vcm}
-vb b 0 {vcm + 1m}
-xsn a ph b 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsp a phb b vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* bias and the first stage loaded by the second
+xbias vbn vdd 0 bias
+vinp inp 0 {vcm}
+vinn inn 0 {vcm + 1m}
+xdut inp inn o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
+xs2 o1 out inp vbn vdd 0 stage2
+cl out 0 10p
+
+* test current into o1, split between the two demodulator paths
+itest 0 o1 0
 
 .control
+* each op opens a new plot, so figures of the first are carried in variables
 op
-let ron = 1m/abs(i(vb))/1e3
-echo "ron_kohm = $&ron"
+let ron_in_kohm = 1m/abs(i(vinn))/1e3
+let drop = v(o1) - (v(xdut.d1) + v(xdut.d2))/2
+let vg = v(xdut.g)
+set ron_in = $&ron_in_kohm
+set drop0 = $&drop
+set vg = $&vg
+
+alter itest dc = 1u
+op
+let drop = v(o1) - (v(xdut.d1) + v(xdut.d2))/2
+let ron_dem_kohm = 2*(drop - $drop0)/1u/1e3
+let ron_kohm = max($ron_in, ron_dem_kohm)
+
+echo "ron_in_kohm = $ron_in"
+echo "ron_dem_kohm = $&ron_dem_kohm"
+echo "ron_kohm = $&ron_kohm"
+echo "vg = $vg"
 .endc
 .end

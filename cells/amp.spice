@@ -3,7 +3,7 @@
 xclk clk ph1 ph1b ph2 ph2b vdd vss clkgen
 xbias vbn vdd vss bias
 xcs inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss chop_stage
-xs2 o1 out vbn vdd vss stage2
+xs2 o1 out inn vbn vdd vss stage2
 * estimated wire loads of the phase lines between clkgen and the choppers
 cw1 ph1 vss 40f
 cw2 ph1b vss 40f

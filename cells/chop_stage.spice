@@ -35,29 +35,25 @@ xmt8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 
 * loads
 * lvt, since pfet_01v8 near 1.17 V |VT| cold leaves the pair in triode at 1.6 V
-* 5 uA a finger, gm/ID near 7.5, so the loads add little noise; L = 4 um for gds; stage2 repeats this finger
-xm3a d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm3b d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm4a d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm4b d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 5 uA a finger at low gm/ID, so the loads add little noise; stage2 repeats this finger
+* l = 8 um, because o1 - g is the vds difference between m6 and the loads over their intrinsic gain,
+* and l = 4 um left it near 1 mV at vcm 0.72 V, 85 C
+xm3a d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm3b d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm4a d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm4b d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * demodulator
 * swaps the diode connection and the output between d1 and d2, so the load mismatch is chopped too
-* the switches carry no dc current; same sizing point as the input chopper, nodes near 0.8 V
-xsd1n d1 ph1 g vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd1p d1 ph1b g vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd2n d2 ph1 o1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd2p d2 ph1b o1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd3n d2 ph2 g vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd3p d2 ph2b g vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd4n d1 ph2 o1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd4p d1 ph2b o1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* no dc current flows here. w = 8 um, l = 0.5 um keeps ron under 1.5 kohm at every g (0.68 to 1.23 V),
+* highest at ss, 85 C, 1.6 V, with a tenth of the input switches' channel charge
+xsd1n d1 ph1 g vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd1p d1 ph1b g vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd2n d2 ph1 o1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd2p d2 ph1b o1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd3n d2 ph2 g vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd3p d2 ph2b g vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd4n d1 ph2 o1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd4p d1 ph2b o1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads
-cw1 g1 vss 10f
-cw2 g2 vss 10f
-cw3 d1 vss 15f
-cw4 d2 vss 15f
-cw5 g vss 20f
-cw6 tail vss 10f
 .ends chop_stage

@@ -15,6 +15,7 @@ import chopped  # noqa: E402
 PERIOD = 4e-6
 END = 120e-6
 COUNT = 10
+GAIN = 100.0
 
 
 def triangle(time, low, high):
@@ -51,21 +52,21 @@ def run_script(arguments, folder):
 
 def test_offset_and_ripple_known_answer():
     time, vo, _ = settling_record(offset=1.5e-3, ripple=40e-3)
-    figures = chopped.offset_figures(time, vo, PERIOD, END, COUNT)
+    figures = chopped.offset_figures(time, vo, PERIOD, END, COUNT, GAIN)
     assert figures["vos_uv"] == pytest.approx(15.0, abs=1e-6)
     assert figures["ripple_mvpp"] == pytest.approx(40.0, abs=1e-6)
 
 
 def test_window_shifted_by_half_a_period_is_wrong():
     time, vo, _ = settling_record(offset=1.5e-3, ripple=40e-3)
-    shifted = chopped.offset_figures(time, vo, PERIOD, END - PERIOD / 2, COUNT)
+    shifted = chopped.offset_figures(time, vo, PERIOD, END - PERIOD / 2, COUNT, GAIN)
     assert abs(shifted["vos_uv"] - 15.0) > 100
     assert abs(shifted["ripple_mvpp"] - 40.0) > 10
 
 
 def test_wrong_period_count_is_wrong():
     time, vo, _ = settling_record(offset=1.5e-3, ripple=40e-3)
-    assert abs(chopped.offset_figures(time, vo, PERIOD, END, COUNT + 1)["vos_uv"] - 15.0) > 100
+    assert abs(chopped.offset_figures(time, vo, PERIOD, END, COUNT + 1, GAIN)["vos_uv"] - 15.0) > 100
 
 
 def test_average_is_time_weighted():
@@ -91,7 +92,7 @@ def test_average_is_time_weighted():
     inside = (time >= start) & (time <= END)
     assert np.mean(vo[inside]) > 0.5
 
-    figures = chopped.offset_figures(time, vo, PERIOD, END, COUNT)
+    figures = chopped.offset_figures(time, vo, PERIOD, END, COUNT, GAIN)
     assert figures["vos_uv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["ripple_mvpp"] == pytest.approx(2000.0)
 
@@ -112,7 +113,7 @@ def test_repeated_time_point_is_accepted():
     vi = np.insert(vi, 2000, vi[2000])
     text = record_text(time, vo, vi)
     parsed = chopped.parse_record(text)
-    assert chopped.offset_figures(parsed[0], parsed[1], PERIOD, END, COUNT)["vos_uv"] == pytest.approx(10.0, abs=1e-4)
+    assert chopped.offset_figures(parsed[0], parsed[1], PERIOD, END, COUNT, GAIN)["vos_uv"] == pytest.approx(10.0, abs=1e-4)
 
 
 # gain
@@ -192,31 +193,60 @@ def test_time_going_back_fails():
 def test_window_outside_record_fails(end, message):
     time, vo, _ = settling_record(offset=1e-3, ripple=10e-3)
     with pytest.raises(chopped.RecordError, match=message):
-        chopped.offset_figures(time, vo, PERIOD, end, COUNT)
+        chopped.offset_figures(time, vo, PERIOD, end, COUNT, GAIN)
 
 
 def test_sparse_window_fails():
     time, vo, _ = settling_record(offset=1e-3, ripple=10e-3, points_per_period=19)
     with pytest.raises(chopped.RecordError, match="time points"):
-        chopped.offset_figures(time, vo, PERIOD, END, COUNT)
+        chopped.offset_figures(time, vo, PERIOD, END, COUNT, GAIN)
 
 
 def test_one_sparse_period_fails():
     time, vo, _ = settling_record(offset=1e-3, ripple=10e-3)
     keep = ~((time > 100e-6) & (time < 104e-6) & (np.arange(len(time)) % 10 != 0))
     with pytest.raises(chopped.RecordError, match="period 6"):
-        chopped.offset_figures(time[keep], vo[keep], PERIOD, END, COUNT)
+        chopped.offset_figures(time[keep], vo[keep], PERIOD, END, COUNT, GAIN)
 
 
 # command line
 
 def test_script_offset(tmp_path):
     (tmp_path / "chopped.txt").write_text(record_text(*settling_record(offset=-2e-3, ripple=30e-3)))
+    (tmp_path / "gain.txt").write_text("closed_loop_gain = 97.5\n")
     done = run_script(["offset", "--period-us", "4", "--end-us", "120", "--periods", "10"], tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(figures["vos_uv"]) == pytest.approx(-20.0, abs=1e-3)
+    assert float(figures["vos_uv"]) == pytest.approx(-2e-3 / 97.5 * 1e6, abs=1e-3)
     assert float(figures["ripple_mvpp"]) == pytest.approx(30.0, abs=1e-3)
+    assert float(figures["closed_loop_gain"]) == pytest.approx(97.5)
+
+
+def test_offset_divides_by_the_measured_gain():
+    time, vo, _ = settling_record(offset=1.5e-3, ripple=40e-3)
+    assert chopped.offset_figures(time, vo, PERIOD, END, COUNT, 50.0)["vos_uv"] == pytest.approx(30.0, abs=1e-6)
+    assert chopped.offset_figures(time, vo, PERIOD, END, COUNT, 200.0)["vos_uv"] == pytest.approx(7.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("closed_loop_gain = 96.6\n", None),
+    ("closed_loop_gain = 9.66e+01\n", None),
+    ("", "one line"),
+    ("closed_loop_gain = \n", "one line"),
+    ("closed_loop_gain = 96.6\nclosed_loop_gain = 96.6\n", "one line"),
+    ("gain = 96.6\n", "one line"),
+    ("closed_loop_gain = ninety\n", "not a number"),
+    ("closed_loop_gain = nan\n", "outside"),
+    ("closed_loop_gain = 0\n", "outside"),
+    ("closed_loop_gain = -96.6\n", "outside"),
+    ("closed_loop_gain = 9.66e+04\n", "outside"),
+])
+def test_gain_file(text, message):
+    if message is None:
+        assert chopped.parse_gain(text) == pytest.approx(96.6)
+    else:
+        with pytest.raises(chopped.RecordError, match=message):
+            chopped.parse_gain(text)
 
 
 def test_script_gain(tmp_path):
@@ -236,12 +266,24 @@ def test_script_gain(tmp_path):
     (GOOD, ["gain", "--period-us", "4", "--end-us", "120"]),
 ])
 def test_script_fails_without_figures(tmp_path, content, arguments):
+    (tmp_path / "gain.txt").write_text("closed_loop_gain = 97.5\n")
     if content is not None:
         (tmp_path / "chopped.txt").write_text(content)
     done = run_script(arguments, tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.strip()
+
+
+@pytest.mark.parametrize("gain", [None, "closed_loop_gain = \n"])
+def test_script_offset_fails_without_gain(tmp_path, gain):
+    (tmp_path / "chopped.txt").write_text(record_text(*settling_record(offset=-2e-3, ripple=30e-3)))
+    if gain is not None:
+        (tmp_path / "gain.txt").write_text(gain)
+    done = run_script(["offset", "--period-us", "4", "--end-us", "120", "--periods", "10"], tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "gain" in done.stderr
 
 
 def test_script_needs_signoff_dir(tmp_path):

@@ -2,22 +2,15 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEVICE = re.compile(r"^x\S+ (\S+ ){4}(sky130_fd_pr__\S+) (.*)$")
+BENCH = (ROOT / "benches" / "switch.sp").read_text()
 
 
-def devices(path, names):
-    found = {}
-    for line in (ROOT / path).read_text().splitlines():
-        match = DEVICE.match(line)
-        if match and line.split()[0] in names:
-            found[line.split()[0]] = (match.group(2), match.group(3).split())
-    return found
+def test_switch_bench_measures_the_cell_itself():
+    # copies of the switch devices would miss a resize and, once drawn, the layout
+    assert not re.search(r"^x\S+ .*sky130_fd_pr__", BENCH, flags=re.M)
+    assert re.search(r"^xdut inp inn o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage$", BENCH, flags=re.M)
 
 
-def test_switch_bench_copies_the_input_chopper_gate():
-    cell = devices("cells/chop_stage.spice", {"xsi1n", "xsi1p"})
-    bench = devices("benches/switch.sp", {"xsn", "xsp"})
-    assert set(cell) == {"xsi1n", "xsi1p"}
-    assert set(bench) == {"xsn", "xsp"}
-    assert bench["xsn"] == cell["xsi1n"]
-    assert bench["xsp"] == cell["xsi1p"]
+def test_switch_bench_holds_both_phases_on():
+    sources = dict(re.findall(r"^v(ph\S+) \S+ 0 (\S+)$", BENCH, flags=re.M))
+    assert sources == {"ph1": "{vdd}", "ph1b": "0", "ph2": "{vdd}", "ph2b": "0"}
