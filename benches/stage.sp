@@ -27,11 +27,11 @@ cfb inn 0 1
 vr1g r1g 0 0
 vr1d r1d 0 0
 vr1s r1s 0 0
-xr1 r1d r1g r1s 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1 r1d r1g r1s 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vr2g r2g 0 0
 vr2d r2d 0 0
 vr2s r2s 0 0
-xr2 r2d r2g r2s 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr2 r2d r2g r2s 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vrtd rtd 0 0
 xrt rtd vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

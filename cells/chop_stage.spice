@@ -15,12 +15,17 @@ xsi4n inn ph2 g2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.
 xsi4p inn ph2b g2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * input pair
-* 10 uA a side, 0.25 uA/um at gm/ID near 17 in the tt table, gm1 near 170 uS for the white-noise floor
+* 10 uA a side in four drawn fingers, 0.25 uA/um at gm/ID near 17 in the tt table, gm1 near 170 uS
+* for the white-noise floor
 * L = 4 um holds gm/gds near 165 against lvt dibl, so A1 stays above 42 dB
-xm1a d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1b d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2a d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2b d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1a d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1b d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1c d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1d d1 g1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2a d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2c d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2d d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tail
 * eight bias units, 20 uA
@@ -35,13 +40,17 @@ xmt8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 
 * loads
 * lvt, since pfet_01v8 near 1.17 V |VT| cold leaves the pair in triode at 1.6 V
-* 5 uA a finger at low gm/ID, so the loads add little noise; stage2 repeats this finger
+* 10 uA a side in four drawn fingers at low gm/ID, so the loads add little noise; stage2 repeats this finger
 * l = 8 um, because o1 - g is the vds difference between m6 and the loads over their intrinsic gain,
 * and l = 4 um left it near 1 mV at vcm 0.72 V, 85 C
-xm3a d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm3b d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm4a d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm4b d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm3a d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3b d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3c d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm3d d1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4a d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4b d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4c d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm4d d2 g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * demodulator
 * swaps the diode connection and the output between d1 and d2, so the load mismatch is chopped too
