@@ -1,14 +1,14 @@
 residual offset and ripple, chopping
 .include cells/chopamp.spice
-.param vcm=0.9 duty=0.5
+.param vcm=0.9 duty=0.5 rsource=1k
 
 * supply
 vdd vdd 0 {vdd}
 
-* bridge at balance, 1 kohm source, reference node through a buffer
+* bridge at balance, 1 kohm source unless rsource is set, reference node through a buffer
 vbr brref 0 {vcm}
 vsig sig brref dc 0 ac 1
-rsig sig inp 1k
+rsig sig inp {rsource}
 eref ref 0 brref 0 1
 
 * 250 kHz clock, 5 ns edges, behind 1 kohm, duty taken at the 50 % crossings
@@ -17,6 +17,10 @@ rclk clksrc clk 1k
 
 xdut inp ref out clk vdd 0 chopamp
 cl out 0 10p
+
+* the default reltol of 1e-3 moved one sample's chopped offset by 2 to 10 uV with the step
+* control alone; 1e-4 agrees with 3e-5, with a 5 ns step and with gear within 0.1 uV
+.option reltol=1e-4
 
 .control
 * closed-loop gain of this netlist and sample at 10 Hz, clock held low, for the input referral

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling time of the bias start-up bench, from the waveform that the deck writes."""
+"""Settling time of the tail and sink currents after a supply ramp, from the waveform that the deck writes."""
 
 import os
 import sys
@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 WAVEFORM = "startup.dat"
+COLUMNS = ["time", "i(vtail)", "i(vsink)", "i(vtaild)", "i(vsinkd)"]
 BAND = 0.01
 FINAL_WINDOW = 5e-6
 RAMP_START = 0.0
@@ -18,25 +19,25 @@ MIN_DESIGN = 1e-6
 
 
 def read_waveform(path):
-    """Return time, ramped-copy current and design-copy current."""
+    """Return time and a dict of the current columns, keyed by vector name."""
     lines = Path(path).read_text().splitlines()
     if len(lines) < 3:
         raise ValueError(f"{path}: too few lines")
     header = lines[0].split()
-    if header[:1] != ["time"] or len(header) != 3:
+    if header != COLUMNS:
         raise ValueError(f"{path}: unexpected header {lines[0]!r}")
     try:
         data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 3:
-        raise ValueError(f"{path}: rows must have 3 columns")
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS):
+        raise ValueError(f"{path}: rows must have {len(COLUMNS)} columns")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time is not increasing")
-    return time, data[:, 1], data[:, 2]
+    return time, {name: data[:, k] for k, name in enumerate(COLUMNS) if k > 0}
 
 
 def window_average(time, signal, window):
@@ -68,7 +69,7 @@ def last_exit(time, signal, final, band=BAND):
 
 
 def settling(time, current, design, window=FINAL_WINDOW, ramp_start=RAMP_START):
-    """Return t_us, ifinal_ua and iratio.
+    """Return t_us, ifinal_ua and iratio of one current.
 
     Outside the ratio limits the time is the run length, so the row fails.
     """
@@ -80,20 +81,36 @@ def settling(time, current, design, window=FINAL_WINDOW, ramp_start=RAMP_START):
     return (t_exit - ramp_start) * 1e6, final * 1e6, ratio
 
 
+def figures(time, currents, ramp_start=RAMP_START):
+    """Figures of the row: the later of the tail's and the sink's times, and each one's own."""
+    t_tail, itail, tail_ratio = settling(time, currents["i(vtail)"], currents["i(vtaild)"],
+                                         ramp_start=ramp_start)
+    t_sink, isink, sink_ratio = settling(time, currents["i(vsink)"], currents["i(vsinkd)"],
+                                         ramp_start=ramp_start)
+    return {
+        "t_us": max(t_tail, t_sink),
+        "t_tail_us": t_tail,
+        "t_sink_us": t_sink,
+        "itail_ua": itail,
+        "isink_ua": isink,
+        "tail_ratio": tail_ratio,
+        "sink_ratio": sink_ratio,
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("startup: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        time, current, design = read_waveform(Path(folder) / WAVEFORM)
-        t_us, ifinal_ua, iratio = settling(time, current, design)
+        time, currents = read_waveform(Path(folder) / WAVEFORM)
+        result = figures(time, currents)
     except (OSError, ValueError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    print(f"t_us = {t_us:.4f}")
-    print(f"ifinal_ua = {ifinal_ua:.4f}")
-    print(f"iratio = {iratio:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

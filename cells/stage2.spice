@@ -2,28 +2,45 @@
 .subckt stage2 o1 out cm vbn vdd vss
 
 * common source
-* eight copies of the load finger of chop_stage at 5 uA each, so o1 sits at g by construction
-xm6_1 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6_2 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6_3 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6_4 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6_5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6_6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6_7 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6_8 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* sixteen copies of the drawn load finger of chop_stage (w 7, l 8) at 2.5 uA each, so o1 sits at g
+* by construction. a wider finger would differ in vt and current density from the drawn one.
+xm6_1 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_2 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_3 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_4 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_5 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_6 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_7 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_8 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_9 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_10 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_11 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_12 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_13 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_14 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_15 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6_16 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * sink cascode
-* eight copies of the input pair finger at 5 uA each, gates on the input common mode, so the
-* sink's drains sit at the pair's source voltage and the sink units copy the tail units' vds.
-* without it the sink ran 3 to 6 % hot against the tail and o1 sat 4 to 5 mV below g.
-xm8_1 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm8_2 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm8_3 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm8_4 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm8_5 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm8_6 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm8_7 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm8_8 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* sixteen copies of the drawn input pair finger (w 10, l 4) at 2.5 uA each, gates on the input common
+* mode, so the sink's drains sit at the pair's source voltage and the sink units copy the tail units'
+* vds. without it the sink ran 3 to 6 % hot against the tail and o1 sat 4 to 5 mV below g.
+xm8_1 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_2 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_3 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_4 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_5 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_6 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_7 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_8 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_9 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_10 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_11 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_12 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_13 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_14 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_15 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_16 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sink
 * sixteen bias units, 40 uA, gates on the filtered vbs
@@ -59,9 +76,9 @@ xcf2 vss vbs vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.5
 * xcbyp lifts byp with the ramp, so xbyp shorts the filter while the bias comes up. once vbn runs,
 * the xrel stack drains byp, and xbyp opens 17 to 40 us after the ramp starts, when vbs has long
 * caught up with vbn.
-* lvt, since vbs sits 0.6 to 0.67 V above the body; w/l of 4 still conducts with byp near 1 V at ff
+* lvt, since vbs sits 0.6 to 0.67 V above the body; w/l of 4 holds vbs within about 0.1 mV of vbn until release
 xbyp vbn byp vbs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 0.55 pF
+* about 0.5 pF
 xcbyp vdd byp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * two l = 20 um in series, 1/80 of a bias unit, 15 to 45 nA over the corners
 xrel1 byp vbn rel vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -69,3 +69,24 @@ noise through the sink brought the noise bench to 33.8 nV/rtHz at tt. The sink
 gates now take vbn through a 1 MOhm res_high_po and about 6 pF of
 nfet_01v8_lvt gate, a pole near 27 kHz, which gives 20 to 22.7 nV/rtHz over
 the corners.
+
+Start-up slowed by the sink gate filter
+---------------------------------------
+
+The startup bench hung the tail and sink units straight on vbn and so left out
+the sink gate filter. Rebuilt to ramp the whole amplifier and read the tail and
+sink currents at the vss ports of chop_stage and stage2, it gave a last exit of
+the tail current from its 1 % band at 34.7 us (tt), 38.8 us (ss) and 30.7 us
+(ff), all at 1.6 V and against 20 us, and the sink current was still leaving
+its band at 50.6 to 55.0 us of a 60 us record. The filter's 0.9 MOhm and 9 pF
+have a time constant near 8 us, and the sink needs vbs within about 1 mV of its
+final value, some six time constants away. The current that charged the filter
+also held vbn low, which delayed the tail.
+
+An nfet_01v8_lvt switch now shorts the filter during power-up. A 0.5 pF
+capacitor from vdd lifts its gate with the supply ramp, and once vbn runs, a
+current of 1/80 of a bias unit drains it, so the switch opens 17 to 40 us after
+the ramp starts. Both currents settle in 10.0 to 12.9 us over tt, ss and ff at
+-40, 27 and 85 C and at 1.6 and 1.98 V. The switch is off at the operating
+point, so the noise bench (20.6 to 23.3 nV/rtHz) and the supply current
+(63.7 uA at tt) did not move.
