@@ -2,10 +2,12 @@ Design review
 =============
 
 This table holds the ten findings of the plan's design review, two cases from
-a second reading of the plan (clock duty cycle and input common mode), and one
-change made during design (the feedback tap's source resistance). Each row gives the failing
-case, its severity, the fix, and the row or run that now covers it. Row names
-are those of ``signoff/chopamp.toml`` and its included limits.
+a second reading of the plan (clock duty cycle and input common mode), one
+change made during design (the feedback tap's source resistance), and the
+eight findings of a review of the first landed circuit (rows 14 to 21). Each
+row gives the failing case, its severity, the fix, and the row or run that now
+covers it. Row names are those of ``signoff/chopamp.toml``, its included
+limits and ``signoff/chop_stage.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +20,7 @@ are those of ``signoff/chopamp.toml`` and its included limits.
      - Covered by
    * - 1
      - First-stage headroom at ss, -40 C, 1.6 V, vcm 0.90 V. Loads of
-       pfet_01v8 (|VT| near 1.17 V cold) leave the pair in triode.
+       pfet_01v8 (threshold near -1.17 V cold) leave the pair in triode.
      - serious
      - Loads and the second-stage device are pfet_01v8_lvt, and a gm/ID table
        of pfet_01v8_lvt is built beside the other three.
@@ -113,3 +115,77 @@ are those of ``signoff/chopamp.toml`` and its included limits.
        sees 0.99 kOhm. The output load becomes 100 kOhm, which lowers A2 by
        about 4 dB and leaves the gain within its limits.
      - ``offset``, ``gain_tt``, ``gain``, ``noise``
+   * - 14
+     - The start-up bench hung the tail and sink units straight on vbn and
+       left out the sink-gate filter. With the filter in place the tail
+       current settled at 30.7 to 38.8 us and the sink current after 50 us,
+       at 1.6 V, against 20 us.
+     - serious
+     - The bench ramps the whole amplifier and takes the later of the tail's
+       and the sink's last exit from their 1 % bands, each checked against
+       its own design current. A switch shorts the filter during power-up
+       and is released by a small current once the bias runs.
+     - ``startup`` (11.5 to 12.9 us at 1.6 V) and the fault
+       ``tests/faults/startup_unconnected.patch``
+   * - 15
+     - The tail units ran at 0.15 to 0.36 V of drain voltage and the sink
+       units at the output, so v(o1) - v(g) was -4.0 to -5.2 mV without
+       mismatch, -26 to -34 uV at the input.
+     - serious
+     - The sink is cascoded by copies of the drawn pair finger with their
+       gates on the input common mode, so its units copy the tail's drain
+       voltage. The loads and M6 are 8 um long, which cuts the part left by
+       M6's own drain voltage.
+     - ``o1_balance`` (within +/-0.5 mV at the offset row's points, no
+       mismatch), ``offset``
+   * - 16
+     - The chopped offset moved about 4.3 uV for each fF of one-sided clock
+       coupling, with about 19 uV of margin before extraction.
+     - serious
+     - The input chopper and demodulator are drawn as mirror images about the
+       pair's axis, and every phase line runs across both halves. The
+       margin of the offset rows grew with rows 15 and 18.
+     - ``coupling_g`` and ``coupling_d`` of ``signoff/chop_stage.toml``
+       (0.2 fF or less, from the extracted netlist), ``offset`` on the
+       extracted chop_stage
+   * - 17
+     - The stage bench read device parameters of chop_stage, which
+       extraction renumbers.
+     - serious
+     - Drain voltages come from the labelled nets d1, d2, g, g1, g2 and tail,
+       and VDSsat from replica devices that the bench holds at those
+       voltages.
+     - ``stage_gain``, ``pair_headroom``, ``tail_headroom`` on the extracted
+       chop_stage
+   * - 18
+     - The demodulator switches copied the input switches (w 40 um) and
+       their injection gave about -9 uV.
+     - moderate
+     - The demodulator is sized on its own on-resistance at g (0.68 to
+       1.23 V): transmission gates of w 8 um and l 0.5 um, a tenth of the
+       input switches' channel charge.
+     - ``switch_ron``
+   * - 19
+     - The chopped offset was divided by the nominal gain of 100, not by the
+       closed-loop gain of about 97.
+     - moderate
+     - The offset and frozen benches divide by the closed-loop gain of the
+       same netlist and sample, from an .ac at 10 Hz with the clock held.
+     - ``offset``, ``offset_frozen``, the ``closed_loop_gain`` figure
+   * - 20
+     - The offset record was not shown to be settled at 120 us.
+     - moderate
+     - The windows ending at 120 and 200 us were compared on the worst
+       sample of the ss offset run (``doc/runs.rst``). The comparison also
+       showed that ngspice's default reltol moved the chopped offset by 2 to
+       10 uV, so the offset bench runs at reltol 1e-4.
+     - the settling run in ``doc/runs.rst``
+   * - 21
+     - The switch row covered only copies of the input switches at the input
+       common mode, not the demodulator at g.
+     - moderate
+     - The switch bench holds both phases on in chop_stage itself and
+       measures an input path at vcm and a demodulator path at g, so it also
+       sees the layout.
+     - ``switch_ron`` (vcm 0.72 and 0.90 V, -40 and 85 C, every corner) in
+       both configurations

@@ -90,3 +90,47 @@ the ramp starts. Both currents settle in 10.0 to 12.9 us over tt, ss and ff at
 -40, 27 and 85 C and at 1.6 and 1.98 V. The switch is off at the operating
 point, so the noise bench (20.6 to 23.3 nV/rtHz) and the supply current
 (63.7 uA at tt) did not move.
+
+Second-stage device at another drain voltage than the loads
+-----------------------------------------------------------
+
+With the sink cascoded, the frozen bench still gave v(o1) - v(g) of -0.47 to
++0.97 mV over the offset row's points (tt and ss, 1.6 V, -40 and 85 C, vcm 0.72
+and 0.90 V), largest at vcm 0.72 V and 85 C. The sink and tail currents then
+agreed within 0.03 %, so the error came from M6 itself: its drain sits at the
+output, near the input common mode, while the loads' drains sit at g, and the
+difference divided by the finger's intrinsic gain appears between o1 and g.
+The loads and M6 were made 8 um long, which gives -0.39 to +0.36 mV.
+
+Unity-gain phase margin lost with the longer loads
+--------------------------------------------------
+
+The loop bench gave 35.0 deg of unity-gain phase margin at ff (43.6 at tt)
+once the loads and M6 were 8 um long, against 59.1 deg before, because o1 and
+g carry twice the gate area. Rz was raised from about 4.3 to about 9 kOhm
+(res_high_po, l = 8 um), which puts the left-half-plane zero near the
+unity-gain crossover and gives 54.1 deg at ff and 76.2 deg at ss. A sweep of
+Rz's length from 3.4 to 12 um had its best ff margin at 8 um.
+
+Extracted first stage off balance by the finger width
+-----------------------------------------------------
+
+The first extracted run of the frozen bench at tt gave v(o1) - v(g) of 0.39 to
+0.90 mV, against -0.31 to +0.25 mV on the schematic. The layout draws each
+load as two fingers of w 7 um and each pair device as two of w 10 um, while
+M6 and the sink cascode in stage2 were single devices of w 14 and 20 um. The
+narrower drawn fingers differ in threshold and current density, so M6 no
+longer copied the loads. The schematic of chop_stage now lists the drawn
+fingers, and M6 and the cascode are sixteen copies of them, which brings the
+extracted figure to -0.39 to +0.25 mV.
+
+Chopped offset moved by the simulator's step control
+----------------------------------------------------
+
+Two offset runs of one mismatch sample (ss, 1.6 V, 85 C, extracted chop_stage)
+that differed only in the record length gave -10.8 and -7.7 uV, and a run to
+200 us showed steps of about 4 uV every 20 us after 160 us. With ngspice's
+default reltol of 1e-3 the same sample gave -10.8 uV, with reltol 3e-4
+-3.0 uV and with the gear method +0.75 uV, while reltol 1e-4, reltol 3e-5, a
+5 ns step limit and gear with reltol 3e-4 or 1e-4 all gave -8.81 to -8.91 uV.
+The offset bench now runs at reltol 1e-4, which doubles its run time.

@@ -113,3 +113,32 @@ def test_crash_exit_fails():
     for code in (0, 2, -9):
         with pytest.raises(crossings.CrossingsError, match="exited with"):
             crossings.check_exit(code, CONFIG, statuses)
+
+
+def test_row_with_its_own_corners():
+    config = dict(CONFIG, spec=[dict(CONFIG["spec"][1], corners=["cold"])])
+    table_text = "\n".join(line for line in TABLE.splitlines() if "first-stage" not in line)
+    statuses = crossings.read_statuses(table_text, config)
+    values = "row,where,value,unit,netlist\nunity_phase_margin,cold,60,deg,schematic\n"
+    table = crossings.results(config, crossings.read_values(values, config), statuses)
+    assert [sorted(cells) for _, _, cells in table] == [["cold"]]
+    page, failures = crossings.render(config, table, crossings.sim_command(config))
+    assert failures == 0
+    assert "not run" in page
+
+    values += "unity_phase_margin,hot,55,deg,schematic\n"
+    with pytest.raises(crossings.CrossingsError, match="unexpected points hot"):
+        crossings.results(config, crossings.read_values(values, config), statuses)
+
+
+def test_command_leaves_the_rows_corners_alone():
+    assert "--corner" not in crossings.sim_command(CONFIG)
+
+
+def test_page_names_the_extracted_cell():
+    config = dict(CONFIG, library={"cells": ["chop_stage", "bias"]},
+                  cell=[{"name": "chop_stage", "layout": "build/gds/chop_stage.gds"}])
+    assert crossings.sources(config) == ("chop_stage is simulated from its extracted layout and bias "
+                                         "from their schematics.")
+    assert crossings.sources(dict(CONFIG, library={"cells": ["bias"]})) == \
+        "All figures come from the schematic netlists."

@@ -21,10 +21,20 @@ chopping frequency and integrated away by the Miller capacitor.
 
 In ph1 the input chopper puts inp on the gate of the pair device whose drain
 is switched to o1, and the other drain is the diode side; ph2 swaps both. The
-second stage is a common-source pfet_01v8_lvt made of eight copies of the load
-finger, so its current density equals the loads' and o1 sits at g. The tail
-and the second-stage sink are copies of one bias unit from a constant-gm beta
-multiplier with start-up.
+second stage is a common-source pfet_01v8_lvt made of sixteen copies of the
+drawn load finger, so its current density equals the loads' and o1 sits at g.
+Its sink is cascoded by copies of the drawn pair finger whose gates take the
+input common mode (inn), so the sink units run at the tail units' drain
+voltage. The tail and the sink are copies of one bias unit from a constant-gm
+beta multiplier with start-up.
+
+The first stage, chop_stage, is drawn by `layout/chop_stage.py` and every row
+of the amplifier is simulated on its extracted netlist. The input chopper and
+the demodulator are mirror images about the pair's axis, the pair is an
+ABBA/BAAB array with dummies, and the loads are in a checkerboard. The core
+measures 53.7 um by 65.1 um (3,497 um2).
+
+![chop_stage](doc/chop_stage.png)
 
 ## Results
 
@@ -84,25 +94,36 @@ gives 70 uV at the input. The offset rows run at 49.7 % and 50.3 % as well.
 The source resistance at inp must match the 0.99 kOhm that fbnet presents at
 inn. The input chopper injects charge into both inputs at every edge, and the
 net current this draws gives an offset wherever the two source resistances
-differ. A trial run of the offset bench at tt with 1.98 kOhm at inp, against
-1 kOhm, moved the offset by 42 uV (schematic, no mismatch).
+differ. Runs of the offset bench with 1.5 kOhm at inp, against 1 kOhm, moved
+the offset by 2.6 to 6.4 uV at tt and ss, 1.6 V, -40 and 85 C, which is 5 to
+13 nV for each ohm of mismatch (extracted chop_stage, no mismatch, recorded in
+`doc/runs.rst`).
+
+The sink-gate filter of stage2 is shorted during power-up by a switch whose
+gate a capacitor lifts with the supply. The start-up figure holds for the
+specification's 10 us supply ramp. A much slower ramp leaves the switch open,
+so the sink then settles with the filter's time constant of about 8 us.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| chop_stage | inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss | input chopper, lvt pair, tail, lvt loads, demodulator |
-| stage2 | o1 out vbn vdd vss | lvt PMOS common source, NMOS sink, Cc, Rz |
+| chop_stage | inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss | input chopper, lvt pair, tail, lvt loads, demodulator (drawn) |
+| stage2 | o1 out cm vbn vdd vss | lvt PMOS common source, cascoded NMOS sink, Cc, Rz, sink-gate filter |
 | bias | vbn vdd vss | constant-gm beta multiplier with start-up |
 | clkgen | clk ph1 ph1b ph2 ph2b vdd vss | input buffer, non-overlap latch, drivers |
 | fbnet | out fb ref vss | 200 res_high_po units of 2 kOhm, bodies on vss |
 
 ## Commands
 
-    make run      # chopped typical-corner transient: gain, offset, ripple and supply current
-    make check    # pytest, then signoff run on every configuration in signoff/
+    make run         # chopped typical-corner transient: gain, offset, ripple and supply current
+    make check       # pytest, then signoff run on every configuration in signoff/
+    make gds         # draws chop_stage into build/gds/chop_stage.gds
+    make layout-png  # redraws doc/chop_stage.png from the GDS
+    make crossings   # shortest bench of each block at the crossings, into doc/crossings.rst
 
-Both install the Python packages they need first (`requirements.txt`).
-`make gmid` builds the gm/ID tables in `build/gmid/`. CI runs `.ci/run`, which
-installs what it uses and calls `make check`.
+They install the Python packages they need first (`requirements.txt`, which
+holds gdstk for the layout). `make gmid` builds the gm/ID tables in
+`build/gmid/`. CI runs `.ci/run`, which installs what it uses and calls
+`make check`. `make crossings` is not part of `make check`.
 
 ## Sign-off
 
@@ -110,9 +131,12 @@ The project needs the `signoff` command, which is installed on the build
 machines. It runs every bench of `signoff/chopamp.toml` at the typical, slow
 and fast corners, with fixed-seed mismatch where a row asks for it, and holds
 each figure to the specification's limits, which are kept unchanged in
-`signoff/chopamp.limits.toml`. Only a last line of SIGNOFF PASS means signed
-off. SIGNOFF OPEN means that everything that failed is listed, with its
-reason, in `signoff/pending`.
+`signoff/chopamp.limits.toml`. chop_stage takes its extracted netlist there.
+`signoff/chop_stage.toml` checks the drawn core alone: Magic and KLayout DRC,
+LVS with netgen, capacitance-only extraction, the switch row, and the
+coupling rows read from the extracted capacitors. Only a last line of SIGNOFF
+PASS means signed off. SIGNOFF OPEN means that everything that failed is
+listed, with its reason, in `signoff/pending`.
 
 ## Devices
 
@@ -125,6 +149,7 @@ from them.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the row that covers each finding
+- `doc/design_review.rst`: the review of the plan and of the first landed circuit, with the row that covers each finding
 - `doc/failures.rst`: design failures met so far, with cause and fix
-- `doc/runs.rst`: the counted run table of the sign-off run
+- `doc/runs.rst`: the counted run table of the sign-off run and the recorded runs
+- `doc/crossings.rst`: the shortest bench of each block at the crossings (generated by `tools/crossings.py`)
