@@ -1,0 +1,143 @@
+// real-number model of chopamp, small signal about its operating point
+// voltages are relative to ref (the bridge's common mode), currents in A, time in s
+
+module chopamp_model (
+  input  real vsig,   // bridge signal node
+  output real vout,   // out - ref
+  output logic ph1,
+  output logic ph2
+);
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  // clock
+  real fchop, duty, tgap;
+
+  // source and feedback network
+  real rs, cp, rf, rg, cn;
+
+  // first stage
+  real gm1, a1, p1_hz, vos_chop, vos_fixed;
+
+  // miller integrator and second stage
+  real c1, cc, rz, gm6, a2, cl;
+
+  // charge packet at each input when a phase's switches close
+  real q_inp_ph1, q_inp_ph2, q_fb_ph1, q_fb_ph2;
+
+  // integration step
+  real dt;
+
+  // state
+  real vp, vn;          // inp and fb nodes
+  real vg;              // pair gates, g1 - g2
+  real ip;              // pair output current after the first-stage pole
+  real v1;              // o1
+  real vcc;             // across cc
+  real io1, ic;
+  real chop;            // +1 in ph1, -1 in ph2, 0 in the gaps
+
+  function automatic real required(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "chopamp_model: +%s= is not given", name);
+    return value;
+  endfunction
+
+  initial begin
+    fchop     = required("fchop");
+    duty      = required("duty");
+    tgap      = required("tgap");
+    rs        = required("rs");
+    cp        = required("cp");
+    rf        = required("rf");
+    rg        = required("rg");
+    cn        = required("cn");
+    gm1       = required("gm1");
+    a1        = required("a1");
+    p1_hz     = required("p1_hz");
+    vos_chop  = required("vos_chop");
+    vos_fixed = required("vos_fixed");
+    c1        = required("c1");
+    cc        = required("cc");
+    rz        = required("rz");
+    gm6       = required("gm6");
+    a2        = required("a2");
+    cl        = required("cl");
+    q_inp_ph1 = required("q_inp_ph1");
+    q_inp_ph2 = required("q_inp_ph2");
+    q_fb_ph1  = required("q_fb_ph1");
+    q_fb_ph2  = required("q_fb_ph2");
+    dt        = required("dt");
+
+    if (fchop <= 0 || dt <= 0 || dt > 0.01 / fchop)
+      $fatal(1, "chopamp_model: the step must be positive and under a hundredth of the chop period");
+    if (tgap < 0 || duty * (1.0 / fchop) <= tgap || (1.0 - duty) * (1.0 / fchop) <= tgap)
+      $fatal(1, "chopamp_model: the gap does not fit in both phases");
+
+    vp = 0; vn = 0; vg = 0; ip = 0; v1 = 0; vcc = 0; vout = 0;
+    ph1 = 0; ph2 = 0; chop = 0;
+  end
+
+  // settling of a node behind a resistance, exact over one step
+  function automatic real settle(input real v, input real target, input real tau);
+    return target + (v - target) * $exp(-dt / tau);
+  endfunction
+
+  // mean of the same node over that step, so a packet faster than the step keeps its area
+  function automatic real settle_mean(input real v, input real target, input real tau);
+    return target + (v - target) * tau / dt * (1.0 - $exp(-dt / tau));
+  endfunction
+
+  real t, phase_time, period;
+  real vp_mean, vn_mean, rn;
+  logic ph1_last, ph2_last;
+
+  always begin
+    #(dt * 1e9);
+    t = $realtime * 1e-9;
+    period = 1.0 / fchop;
+
+    // non-overlapping phases
+    phase_time = t - period * $floor(t / period);
+    ph1_last = ph1;
+    ph2_last = ph2;
+    ph1 = (phase_time >= tgap) && (phase_time < duty * period);
+    ph2 = (phase_time >= duty * period + tgap);
+    chop = ph1 ? 1.0 : (ph2 ? -1.0 : 0.0);
+
+    // charge from the input switches as they close
+    if (ph1 && !ph1_last) begin
+      vp += q_inp_ph1 / cp;
+      vn += q_fb_ph1 / cn;
+    end
+    if (ph2 && !ph2_last) begin
+      vp += q_inp_ph2 / cp;
+      vn += q_fb_ph2 / cn;
+    end
+
+    // inp behind the bridge, fb behind rf and rg
+    rn = rf * rg / (rf + rg);
+    vp_mean = settle_mean(vp, vsig, rs * cp);
+    vn_mean = settle_mean(vn, vout * rg / (rf + rg), rn * cn);
+    vp = settle(vp, vsig, rs * cp);
+    vn = settle(vn, vout * rg / (rf + rg), rn * cn);
+
+    // input chopper, gates held in the gaps
+    if (chop != 0)
+      vg = chop * (vp_mean - vn_mean);
+
+    // pair with its offset, first-stage pole
+    ip += dt * 2.0 * 3.141592653589793 * p1_hz * (gm1 * (vg + vos_chop) - ip);
+
+    // demodulator, open in the gaps, then the part of the offset that chopping does not reach
+    io1 = -(chop * ip + gm1 * vos_fixed);
+
+    // o1, cc in series with rz, out with its load and the feedback network
+    ic = (v1 - vcc - vout) / rz;
+    v1 += dt / c1 * (io1 - gm1 / a1 * v1 - ic);
+    vcc += dt / cc * ic;
+    vout += dt / cl * (-gm6 * v1 - gm6 / a2 * vout + ic - (vout - vn) / rf);
+  end
+
+endmodule
