@@ -30,6 +30,45 @@ run: gds
 crossings: gds
 	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/crossings.py
 
+# model parameters of the first fixed-seed mismatch sample at tt, measured by the model bench
+.PHONY: model-params
+model-params: gds
+	$(SIGNOFF) sim signoff/chopamp.toml model --corner tt --out build/model-sim -j 2
+	mkdir -p build/model
+	cp build/model-sim/spec/model/tt_sample_1/model_params.txt build/model/params_tt.txt
+
+# long records of the real-number model at the tt parameter sample
+RECORDS_PARAMS ?= build/model/params_tt.txt
+RECORDS_TB := build/records/verilator/records_tb
+
+.PHONY: spectrum offset-vs-fchop
+
+$(RECORDS_TB): model/chopamp.sv model/records_tb.sv
+	mkdir -p build/records
+	verilator --binary --timing --no-sched-zero-delay -O3 --top-module records_tb \
+		-Mdir build/records/verilator -o records_tb model/chopamp.sv model/records_tb.sv >build/records/verilator.log
+
+spectrum: deps $(RECORDS_TB) $(RECORDS_PARAMS)
+	$(PYTHON) tools/records.py spectrum --simulator $(RECORDS_TB) --params $(RECORDS_PARAMS) \
+		--out build/records/spectrum --plot doc/spectrum.png
+
+offset-vs-fchop: deps $(RECORDS_TB) $(RECORDS_PARAMS)
+	$(PYTHON) tools/records.py offset-vs-fchop --simulator $(RECORDS_TB) --params $(RECORDS_PARAMS) \
+		--out build/records/offset_fchop --plot doc/offset_fchop.png
+
+# datasheet curves and electrical characteristics of one signoff run of the amplifier
+# PLOT_OPTIONS can take the loop, ac and startup curves from a signoff sim (--curves, --curves-command)
+DATASHEET_RUN ?= build/signoff/chopamp
+PLOT_OPTIONS ?=
+
+.PHONY: plots characteristics
+
+plots: deps
+	$(PYTHON) tools/plots.py $(DATASHEET_RUN) --doc doc $(PLOT_OPTIONS)
+
+characteristics: deps
+	$(PYTHON) tools/characteristics.py $(DATASHEET_RUN) --out doc/characteristics.rst
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 

@@ -134,3 +134,14 @@ default reltol of 1e-3 the same sample gave -10.8 uV, with reltol 3e-4
 -3.0 uV and with the gear method +0.75 uV, while reltol 1e-4, reltol 3e-5, a
 5 ns step limit and gear with reltol 3e-4 or 1e-4 all gave -8.81 to -8.91 uV.
 The offset bench now runs at reltol 1e-4, which doubles its run time.
+
+Bias fault that the bandwidth row did not catch
+-----------------------------------------------
+
+The first form of the planted bias fault put the drain of one of the four
+multiplier units on a net of its own, so that the multiplier ran with k = 3.
+The ac bench at ss on a patched copy gave a bandwidth of 10.06 kHz, which
+still meets the 10 kHz of the row, because the current falls only by about a
+quarter. The patch was changed to put that drain on vbn, the net a mistyped vp
+lands on, which joins the unit to the reference diode. The bandwidth at ss
+then falls to 3.45 kHz and gm1 at tt from 164 to 60 uS.

@@ -30,7 +30,7 @@ module chopamp_model (
 
   // state
   real vp, vn;          // inp and fb nodes
-  real vg;              // pair gates, g1 - g2
+  real vg;              // pair gates, g2 - g1
   real ip;              // pair output current after the first-stage pole
   real v1;              // o1
   real vcc;             // across cc

@@ -1,0 +1,534 @@
+#!/usr/bin/env python3
+"""Ripple of the behavioural model against the transistors, for one corner and mismatch sample.
+
+The model's parameters are measured on this sample's netlist in one ngspice run, and
+$SIGNOFF_DIR/model_params.txt holds them as plusargs, one "+name=value" a line.
+"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import chopped  # noqa: E402
+
+PERIOD = 4e-6
+FCHOP = 1 / PERIOD
+END = 120e-6
+PERIODS = 10
+RSOURCE = 1e3
+CLOAD = 10e-12
+
+# model step and record step, well inside the steps of 0.25 to 4 ns that agree
+MODEL_STEP = 0.5e-9
+RECORD_STEP = 0.5e-9
+
+# frequencies of the small-signal fits, points of the ac decade grid
+F_GAIN = 10.0
+F_LOW = 100.0
+F_MID = 1e6
+F_HIGH = 10e6
+
+# edge window: from before the other phase opens to after both inputs have settled
+EDGE_BEFORE = 30e-9
+EDGE_AFTER = 200e-9
+FLANK = 200e-9
+
+MODEL_ORDER = ["fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1", "p1_hz",
+               "vos_chop", "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl",
+               "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "dt"]
+
+# nets of the deck; chop_stage is extracted, so only its labelled nets are probed
+NODES = {
+    "inp": "v(inp)",
+    "fb": "v(xdut.fb)",
+    "out": "v(out)",
+    "ref": "v(ref)",
+    "o1": "v(xdut.xamp.o1)",
+    "cx": "v(xdut.xamp.xs2.cx)",
+    "g1": "v(xdut.xamp.xcs.g1)",
+    "g2": "v(xdut.xamp.xcs.g2)",
+    "irg": "i(vrg)",
+}
+EXCITATIONS = {"sig": "vsig", "o1": "itest_o1", "out": "itest_out", "fb": "itest_fb", "cx": "itest_cx"}
+TRAN = {
+    "inp": "v(inp)",
+    "sig": "v(sig)",
+    "fb": "v(xdut.fb)",
+    "out": "v(out)",
+    "ref": "v(ref)",
+    "irg": "i(vrg)",
+    "ph1": "v(xdut.xamp.ph1)",
+    "ph2": "v(xdut.xamp.ph2)",
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+# deck
+
+def deck_text(header, netlist, vdd):
+    excite_off = "\n".join(f"alter {source} acmag=0" for source in EXCITATIONS.values())
+    lines = [
+        "model bench: held-clock points, small signal and chopped transient of one sample",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'chopamp.spice'}",
+        ".param vcm=0.9 duty=0.5",
+        "",
+        "* supply",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* bridge at balance as in the offset bench, rg's current through vrg",
+        "vbr brref 0 {vcm}",
+        "vsig sig brref dc 0 ac 1",
+        f"rsig sig inp {RSOURCE:g}",
+        "eref refbuf 0 brref 0 1",
+        "vrg refbuf ref dc 0",
+        "",
+        "* 250 kHz clock, 5 ns edges, behind 1 kohm, held high through vhold for ph1",
+        "vclk clksrc 0 pulse(0 {vdd} 1u 5n 5n {duty*4u - 5n} 4u)",
+        "vhold clkheld clksrc dc 0",
+        "rclk clkheld clk 1k",
+        "",
+        "xdut inp ref out clk vdd 0 chopamp",
+        f"cl out 0 {CLOAD:g}",
+        "",
+        "* test currents, each on in its own ac run",
+        "itest_o1 0 xdut.xamp.o1 dc 0 ac 0",
+        "itest_out 0 out dc 0 ac 0",
+        "itest_fb 0 xdut.fb dc 0 ac 0",
+        "itest_cx 0 xdut.xamp.xs2.cx dc 0 ac 0",
+        "",
+        ".option reltol=1e-4",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for phase, hold in (("ph1", vdd), ("ph2", 0.0)):
+        lines += [
+            "",
+            f"* {phase} held",
+            f"alter vhold dc={hold:g}",
+            "op",
+            "let vo = v(out) - v(ref)",
+            f"echo \"vo = $&vo\" > op_{phase}.txt",
+        ]
+        for name, source in EXCITATIONS.items():
+            lines += [excite_off, f"alter {source} acmag=1", f"ac dec 1 {F_GAIN:g} {F_HIGH:g}",
+                      f"wrdata ac_{phase}_{name}.txt {' '.join(NODES.values())}"]
+    lines += [
+        "",
+        "* chopped transient of the offset bench",
+        excite_off,
+        "alter vsig acmag=1",
+        "alter vhold dc=0",
+        "tran 10n 120u 0 20n",
+        "let vo = v(out) - v(ref)",
+        "let vi = v(sig) - v(ref)",
+        "wrdata chopped.txt vo vi",
+        f"wrdata tran.txt {' '.join(TRAN.values())}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# records
+
+def read_table(path, names, complex_values):
+    """Columns of a wrdata file: the scale, then each vector (real, imaginary when complex)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    width = 1 + len(names) * (2 if complex_values else 1)
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds no data")
+    if len(lines[0]) != width:
+        raise BenchError(f"{path} has {len(lines[0])} columns in its header, not {width}")
+    try:
+        values = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path} holds a field that is not a number") from None
+    if values.ndim != 2 or values.shape[1] != width:
+        raise BenchError(f"{path} has rows of unequal length")
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    table = {"scale": values[:, 0]}
+    for index, name in enumerate(names):
+        if complex_values:
+            table[name] = values[:, 1 + 2 * index] + 1j * values[:, 2 + 2 * index]
+        else:
+            table[name] = values[:, 1 + index]
+    return table
+
+
+def read_value(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    fields = text.split()
+    if len(fields) != 3 or fields[0] != name or fields[1] != "=":
+        raise BenchError(f"{path} does not hold one line '{name} = NUMBER'")
+    try:
+        value = float(fields[2])
+    except ValueError:
+        raise BenchError(f"{path}: {fields[2]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{path}: {name} is not finite")
+    return value
+
+
+def at_frequency(table, frequency):
+    index = int(np.argmin(np.abs(np.log(table["scale"] / frequency))))
+    if abs(table["scale"][index] / frequency - 1) > 1e-6:
+        raise BenchError(f"the ac record holds no point at {frequency:g} Hz")
+    return {name: values[index] for name, values in table.items() if name != "scale"}
+
+
+# figures from the held clock
+
+def phase_split(vo_ph1, vo_ph2, gain_ph1, gain_ph2):
+    """Chopped and fixed parts of the input offset from the two held-clock outputs."""
+    for gain in (gain_ph1, gain_ph2):
+        if not gain > 0:
+            raise BenchError(f"closed-loop gain {gain:g} is not positive")
+    first, second = vo_ph1 / gain_ph1, vo_ph2 / gain_ph2
+    return (first - second) / 2, (first + second) / 2
+
+
+def solve_pair(rows, rights):
+    """Two complex unknowns from two excitations, as [x, y] with x a + y b = right."""
+    matrix = np.array(rows, dtype=complex)
+    if abs(np.linalg.det(matrix)) < 1e-30 * np.max(np.abs(matrix)) ** 2:
+        raise BenchError("the two excitations do not separate the unknowns")
+    return np.linalg.solve(matrix, np.array(rights, dtype=complex))
+
+
+def small_signal(ac, phase_sign, rs, rf, rg):
+    """Model parameters of one held phase from its ac runs (dicts of node phasors by excitation)."""
+    def w(frequency):
+        return 2 * math.pi * frequency
+
+    figures = {}
+
+    # cc and rz: test current into cx splits between cc to o1 and rz to out
+    point = at_frequency(ac["cx"], F_MID)
+    across_cc = 1j * w(F_MID) * (point["cx"] - point["o1"])
+    across_rz = point["cx"] - point["out"]
+    matrix = np.array([[across_cc.real, across_rz.real], [across_cc.imag, across_rz.imag]])
+    cc, conductance = np.linalg.solve(matrix, [1.0, 0.0])
+    figures["cc"], figures["rz"] = cc, 1 / conductance
+
+    def stage_points(frequency):
+        points = {name: at_frequency(ac[name], frequency) for name in ("sig", "o1", "out")}
+        for point in points.values():
+            # the model's gate difference, that of the gate on inp less that on fb
+            point["vd"] = phase_sign * (point["g2"] - point["g1"])
+            point["ic"] = (point["cx"] - point["out"]) / figures["rz"]
+        return points
+
+    # first stage: i_test - ic = gm vd + y1 v(o1), from the vsig and the o1 runs
+    def first_stage(frequency):
+        points = stage_points(frequency)
+        rows = [[points[name]["vd"], points[name]["o1"]] for name in ("sig", "o1")]
+        rights = [-points["sig"]["ic"], 1 - points["o1"]["ic"]]
+        return solve_pair(rows, rights)
+
+    gm_low, y1_low = first_stage(F_LOW)
+    gm_mid, y1_mid = first_stage(F_MID)
+    figures["gm1"] = gm_low.real
+    figures["a1"] = gm_low.real / y1_low.real
+    figures["c1"] = y1_mid.imag / w(F_MID)
+    # one pole: gm(f) = gm1 / (1 + j f / p1)
+    figures["p1_hz"] = F_MID * gm_mid.real / -gm_mid.imag if gm_mid.imag < 0 else math.inf
+
+    # second stage: i_test + ic - i_rf = gm6 v(o1) + y_out v(out), from the vsig and the out runs
+    def second_stage(frequency):
+        points = stage_points(frequency)
+        rows = [[points[name]["o1"], points[name]["out"]] for name in ("sig", "out")]
+        rights = [points[name]["ic"] - (points[name]["out"] - points[name]["fb"]) / rf for name in ("sig", "out")]
+        rights[1] += 1
+        return solve_pair(rows, rights)
+
+    gm6_low, yout_low = second_stage(F_LOW)
+    _, yout_mid = second_stage(F_MID)
+    figures["gm6"] = gm6_low.real
+    figures["a2"] = gm6_low.real / yout_low.real
+    figures["cl"] = yout_mid.imag / w(F_MID)
+
+    # inp behind the source resistance, driven from vsig
+    point = at_frequency(ac["sig"], F_HIGH)
+    figures["cp"] = ((1 - point["inp"]) / (rs * point["inp"])).imag / w(F_HIGH)
+
+    # fb behind rf and rg, driven by a test current
+    point = at_frequency(ac["fb"], F_HIGH)
+    admittance = (1 - (point["fb"] - point["out"]) / rf) / point["fb"] - 1 / rg
+    figures["cn"] = admittance.imag / w(F_HIGH)
+    return figures
+
+
+def feedback_network(ac_sig):
+    """Closed-loop gain at F_GAIN and rf, rg from the current of rg."""
+    point = at_frequency(ac_sig, F_GAIN)
+    gain = abs(point["out"] - point["ref"])
+    # i(vrg) runs from the buffer into ref, so rg carries it from ref to fb
+    current = -point["irg"]
+    rg = ((point["fb"] - point["ref"]) / current).real
+    rf = ((point["out"] - point["fb"]) / current).real
+    return gain, rf, rg
+
+
+# figures from the transient
+
+def crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - values[indices]) / (values[indices + 1] - values[indices])
+    return time[indices] + share * (time[indices + 1] - time[indices])
+
+
+def clock_timing(time, ph1, ph2, level, start, end):
+    """duty and tgap of the model from the phase lines' crossings of level within [start, end]."""
+    def inside(moments):
+        return moments[(moments >= start) & (moments <= end)]
+
+    rise1, fall1 = crossings(time, ph1, level, True), crossings(time, ph1, level, False)
+    rise2, fall2 = crossings(time, ph2, level, True), crossings(time, ph2, level, False)
+
+    def widths(rises, falls):
+        result = []
+        for rise in inside(rises):
+            later = falls[falls > rise]
+            if len(later) and later[0] <= end:
+                result.append(later[0] - rise)
+        if not result:
+            raise BenchError("no whole phase inside the window")
+        return float(np.mean(result))
+
+    high1, high2 = widths(rise1, fall1), widths(rise2, fall2)
+    gap = (PERIOD - high1 - high2) / 2
+    if gap <= 0:
+        raise BenchError(f"the phases overlap: ph1 {high1 * 1e9:.4g} ns and ph2 {high2 * 1e9:.4g} ns in a period")
+    return (high1 + gap) / PERIOD, gap, inside(rise1), inside(rise2)
+
+
+def integral(time, values, start, end):
+    times, points = chopped.clip(time, values, start, end)
+    return float(np.sum(np.diff(times) * (points[1:] + points[:-1]) / 2))
+
+
+def edge_charge(time, current, edges, before=EDGE_BEFORE, after=EDGE_AFTER, flank=FLANK):
+    """Mean charge per edge: the integral of current over each edge window less its steady part.
+
+    The steady part is the straight line through the mean current of the flanks either side.
+    """
+    if len(edges) == 0:
+        raise BenchError("no edge to integrate over")
+    charges = []
+    for edge in edges:
+        start, end = edge - before, edge + after
+        if start - flank < time[0] or end + flank > time[-1]:
+            raise BenchError(f"the edge at {edge * 1e6:.6g} us lies too near the end of the record")
+        ahead = integral(time, current, start - flank, start) / flank
+        behind = integral(time, current, end, end + flank) / flank
+        steady = (ahead + behind) / 2 * (end - start)
+        charges.append(integral(time, current, start, end) - steady)
+    return float(np.mean(charges))
+
+
+def ripple_error(model, transistors):
+    if not transistors > 0:
+        raise BenchError(f"the transistors' ripple {transistors:g} mVpp is not positive")
+    return 100 * abs(model - transistors) / transistors
+
+
+# runs
+
+def run(command, log, directory):
+    try:
+        result = subprocess.run(command, cwd=directory, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run {command[0]}: {error.strerror}") from None
+    Path(directory, log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return result.stdout + result.stderr
+
+
+def check_ngspice_log(text):
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "fatal" in lowered:
+            raise BenchError(f"ngspice: {line.strip()}")
+
+
+def write_params(path, params):
+    missing = [name for name in MODEL_ORDER if name not in params]
+    if missing:
+        raise BenchError(f"parameters missing: {' '.join(missing)}")
+    for name in MODEL_ORDER:
+        if not math.isfinite(params[name]):
+            raise BenchError(f"parameter {name} is not finite")
+    Path(path).write_text("".join(f"+{name}={params[name]:.9g}\n" for name in MODEL_ORDER))
+
+
+def read_params(path):
+    params = {}
+    for line in Path(path).read_text().split():
+        name, _, value = line.lstrip("+").partition("=")
+        params[name] = float(value)
+    return params
+
+
+def run_model(directory, params_file, record):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        raise BenchError("iverilog and vvp are needed for the model and are not on PATH")
+    binary = Path(directory) / "chopamp_model.vvp"
+    run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "chopamp.sv"),
+         str(ROOT / "model" / "chopamp_tb.sv")], "iverilog.log", directory)
+    plusargs = Path(params_file).read_text().split()
+    plusargs += ["+vin=0", f"+tstop={END:g}", f"+record_step={RECORD_STEP:g}", f"+record={record}"]
+    text = run(["vvp", "-n", str(binary)] + plusargs, "vvp.log", directory)
+    if "fatal" in text.lower() or "error" in text.lower():
+        raise BenchError("the model stopped, see vvp.log")
+
+
+def measure(directory, vdd):
+    op = {phase: read_value(Path(directory, f"op_{phase}.txt"), "vo") for phase in ("ph1", "ph2")}
+    ac = {phase: {name: read_table(Path(directory, f"ac_{phase}_{name}.txt"), list(NODES), True)
+                  for name in EXCITATIONS} for phase in ("ph1", "ph2")}
+
+    gains, networks = {}, {}
+    for phase in ("ph1", "ph2"):
+        gains[phase], rf, rg = feedback_network(ac[phase]["sig"])
+        networks[phase] = (rf, rg)
+    rf = (networks["ph1"][0] + networks["ph2"][0]) / 2
+    rg = (networks["ph1"][1] + networks["ph2"][1]) / 2
+    if not (1e3 < rf < 1e6 and 1e1 < rg < 1e5):
+        raise BenchError(f"rf {rf:g} and rg {rg:g} ohm are not a feedback network")
+    vos_chop, vos_fixed = phase_split(op["ph1"], op["ph2"], gains["ph1"], gains["ph2"])
+
+    # both phases carry the same stage, so the model takes their mean
+    phases = [small_signal(ac["ph1"], 1, RSOURCE, rf, rg), small_signal(ac["ph2"], -1, RSOURCE, rf, rg)]
+    params = {name: (phases[0][name] + phases[1][name]) / 2 for name in phases[0]}
+    params.update(fchop=FCHOP, rs=RSOURCE, rf=rf, rg=rg, vos_chop=vos_chop, vos_fixed=vos_fixed, dt=MODEL_STEP)
+
+    tran = read_table(Path(directory, "tran.txt"), list(TRAN), False)
+    time = tran["scale"]
+    start = END - PERIODS * PERIOD
+    duty, gap, rises1, rises2 = clock_timing(time, tran["ph1"], tran["ph2"], vdd / 2, start, END - EDGE_AFTER - FLANK)
+    params.update(duty=duty, tgap=gap)
+    into_source = (tran["inp"] - tran["sig"]) / RSOURCE
+    into_network = (tran["fb"] - tran["out"]) / rf - tran["irg"]
+    params["q_inp_ph1"] = edge_charge(time, into_source, rises1)
+    params["q_inp_ph2"] = edge_charge(time, into_source, rises2)
+    params["q_fb_ph1"] = edge_charge(time, into_network, rises1)
+    params["q_fb_ph2"] = edge_charge(time, into_network, rises2)
+
+    for name, low, high in (("gm1", 1e-6, 1e-2), ("gm6", 1e-6, 1e-1), ("a1", 1, 1e6), ("a2", 1, 1e6),
+                            ("cc", 1e-13, 1e-9), ("rz", 1e2, 1e6), ("c1", 1e-15, 1e-9), ("cl", 1e-12, 1e-9),
+                            ("cp", 1e-15, 1e-9), ("cn", 1e-15, 1e-9), ("p1_hz", 1e3, math.inf)):
+        if not low <= params[name] <= high:
+            raise BenchError(f"{name} = {params[name]:g} lies outside {low:g} to {high:g}, so a measurement failed")
+    return params, gains["ph2"], {"ph1": gains["ph1"], "ph2": gains["ph2"]}
+
+
+def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
+    lines = {
+        "ripple_err_pct": ripple_error(model_figures["ripple_mvpp"], tran_figures["ripple_mvpp"]),
+        "model_ripple_mvpp": model_figures["ripple_mvpp"],
+        "tran_ripple_mvpp": tran_figures["ripple_mvpp"],
+        "model_vos_uv": model_figures["vos_uv"],
+        "tran_vos_uv": tran_figures["vos_uv"],
+        "closed_loop_gain_ph1": gain_ph1,
+        "closed_loop_gain_ph2": gain_ph2,
+        "gm1_us": params["gm1"] * 1e6,
+        "a1": params["a1"],
+        "p1_mhz": params["p1_hz"] / 1e6,
+        "vos_chop_uv": params["vos_chop"] * 1e6,
+        "vos_fixed_uv": params["vos_fixed"] * 1e6,
+        "c1_pf": params["c1"] * 1e12,
+        "cc_pf": params["cc"] * 1e12,
+        "rz_kohm": params["rz"] / 1e3,
+        "gm6_us": params["gm6"] * 1e6,
+        "a2": params["a2"],
+        "cl_pf": params["cl"] * 1e12,
+        "cp_pf": params["cp"] * 1e12,
+        "cn_pf": params["cn"] * 1e12,
+        "rf_kohm": params["rf"] / 1e3,
+        "rg_kohm": params["rg"] / 1e3,
+        "duty_pct": params["duty"] * 100,
+        "tgap_ns": params["tgap"] * 1e9,
+        "q_inp_ph1_fc": params["q_inp_ph1"] * 1e15,
+        "q_inp_ph2_fc": params["q_inp_ph2"] * 1e15,
+        "q_fb_ph1_fc": params["q_fb_ph1"] * 1e15,
+        "q_fb_ph2_fc": params["q_fb_ph2"] * 1e15,
+    }
+    return [f"{name} = {value:.6g}" for name, value in lines.items()]
+
+
+def main():
+    try:
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set")
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if not shutil.which("ngspice"):
+            raise BenchError("ngspice is not on PATH")
+
+        # signoff gives a command's ngspice no .spiceinit, so the run gets the decks' own, with the
+        # project on the source path for the include of cells/amp.spice inside cells/chopamp.spice
+        (directory / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+            f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        (directory / "model.sp").write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
+        check_ngspice_log(run(["ngspice", "-b", "model.sp"], "ngspice.log", directory))
+        lines = compare(directory, vdd)
+    except (BenchError, chopped.RecordError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+def compare(directory, vdd):
+    directory = Path(directory).resolve()
+    params, gain, gains = measure(directory, vdd)
+    (directory / "gain.txt").write_text(f"closed_loop_gain = {gain:.9g}\n")
+    write_params(directory / "model_params.txt", params)
+
+    run_model(directory, directory / "model_params.txt", directory / "model_record.txt")
+
+    figures = record_figures(directory / "chopped.txt", directory / "model_record.txt", directory / "gain.txt")
+    return figure_lines(params, gains["ph1"], gains["ph2"], figures["tran"], figures["model"])
+
+
+def record_figures(tran_record, model_record, gain_file):
+    """Offset and ripple of both records over the offset bench's window."""
+    gain = chopped.read_gain(gain_file)
+    figures = {}
+    for name, record in (("tran", tran_record), ("model", model_record)):
+        time, vo, _ = chopped.read_record(record)
+        figures[name] = chopped.offset_figures(time, vo, PERIOD, END, PERIODS, gain)
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())
