@@ -26,5 +26,9 @@ let g3_db = g0_db - 3
 meas ac f3db when vdb(out)=g3_db fall=1
 let bw = f3db/1e3
 echo "bw_khz = $&bw"
+let closed_loop = v(out)/(v(sig) - v(brref))
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.dat closed_loop
 .endc
 .end

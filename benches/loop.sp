@@ -47,5 +47,8 @@ let fu = ugf/1e3
 echo "ugf_khz = $&fu"
 let fuu = ugfu/1e6
 echo "ugf_unity_mhz = $&fuu"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat lg lgu
 .endc
 .end

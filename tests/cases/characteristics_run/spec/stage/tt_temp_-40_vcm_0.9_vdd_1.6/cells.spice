@@ -1,0 +1,7 @@
+* The cells of bench stage
+* chop_stage, extracted by Magic
+.subckt chop_stage inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss
+.ends
+* bias
+.subckt bias vbn vdd vss
+.ends
