@@ -27,6 +27,7 @@ module chopamp_model (
 
   // integration step
   real dt;
+  longint step, period_steps, gap_steps, ph1_end_steps, phase_step;
 
   // state
   real vp, vn;          // inp and fb nodes
@@ -75,6 +76,14 @@ module chopamp_model (
     if (tgap < 0 || duty * (1.0 / fchop) <= tgap || (1.0 - duty) * (1.0 / fchop) <= tgap)
       $fatal(1, "chopamp_model: the gap does not fit in both phases");
 
+    // the clock counts whole steps, so every period has phases of the same length
+    period_steps = $rtoi(1.0 / (fchop * dt) + 0.5);
+    gap_steps = $rtoi(tgap / dt + 0.5);
+    ph1_end_steps = $rtoi(duty / (fchop * dt) + 0.5);
+    if (period_steps * dt * fchop > 1.0 + 1e-9 || period_steps * dt * fchop < 1.0 - 1e-9)
+      $fatal(1, "chopamp_model: the chop period must be a whole number of steps");
+    step = 0;
+
     vp = 0; vn = 0; vg = 0; ip = 0; v1 = 0; vcc = 0; vout = 0;
     ph1 = 0; ph2 = 0; chop = 0;
   end
@@ -89,21 +98,19 @@ module chopamp_model (
     return target + (v - target) * tau / dt * (1.0 - $exp(-dt / tau));
   endfunction
 
-  real t, phase_time, period;
   real vp_mean, vn_mean, rn;
   logic ph1_last, ph2_last;
 
   always begin
     #(dt * 1e9);
-    t = $realtime * 1e-9;
-    period = 1.0 / fchop;
+    step += 1;
 
     // non-overlapping phases
-    phase_time = t - period * $floor(t / period);
+    phase_step = step % period_steps;
     ph1_last = ph1;
     ph2_last = ph2;
-    ph1 = (phase_time >= tgap) && (phase_time < duty * period);
-    ph2 = (phase_time >= duty * period + tgap);
+    ph1 = (phase_step >= gap_steps) && (phase_step < ph1_end_steps);
+    ph2 = (phase_step >= ph1_end_steps + gap_steps);
     chop = ph1 ? 1.0 : (ph2 ? -1.0 : 0.0);
 
     // charge from the input switches as they close
