@@ -145,3 +145,16 @@ still meets the 10 kHz of the row, because the current falls only by about a
 quarter. The patch was changed to put that drain on vbn, the net a mistyped vp
 lands on, which joins the unit to the reference diode. The bandwidth at ss
 then falls to 3.45 kHz and gm1 at tt from 164 to 60 uS.
+
+Model phases of unequal length
+------------------------------
+
+A trial of the offset against chop frequency on the model (1 MHz, 1 ns step,
+6 ns gap) did not settle: the means of the two halves of its window differed by
+0.36 uV at the input. The model found its phases from floor(t/T) and real
+compares, so an edge that fell exactly on a step moved by one step in some
+periods, ph1 and ph2 then differed in length and the duty error's share of the
+chopped offset changed from period to period. A testbench that counts the steps
+of each phase found 49 of 200 periods unequal. The model now counts whole steps
+of its clock and requires the chop period to be a whole number of steps, and
+the same testbench finds every period alike.

@@ -53,8 +53,17 @@ reltol of 1e-4, alone on one core (recorded below). The table counts the runs of
    * - clock rows
      - clock
      - 3
+   * - model_ripple
+     - model (one ngspice run and one model run a sample)
+     - 2 samples at tt = 2
+   * - bias fault against bandwidth
+     - ac
+     - 3
 
-The 340 offset runs carry most of the CPU time.
+The 340 offset runs carry most of the CPU time. One model run takes about
+35 s (30 s of ngspice, of which 23 s is the chopped transient, and 4 s of the
+model in Icarus Verilog). The whole ``make check`` took 1506 s on a clean clone
+before the model bench was added.
 
 ``signoff run signoff/chop_stage.toml`` takes about 10 s: Magic and KLayout DRC,
 LVS, extraction, six switch runs, the coupling bench and the planted layout

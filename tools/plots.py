@@ -2,7 +2,6 @@
 """Datasheet curves of the amplifier from the run folders of one signoff run or sim."""
 
 import argparse
-import csv
 import importlib.util
 import re
 import sys
@@ -20,6 +19,11 @@ ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("startup", ROOT / "benches" / "startup.py")
 startup = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(startup)
+
+spec = importlib.util.spec_from_file_location("characteristics", ROOT / "tools" / "characteristics.py")
+characteristics = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(characteristics)
+read_values = characteristics.read_values
 
 SIZE = (6.0, 3.5)
 DPI = 100
@@ -41,8 +45,7 @@ TIME_TOLERANCE_US = 0.001
 # signoff writes six digits, as the decks print them
 RUN_TOLERANCE = 1e-5
 
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATISTIC = re.compile(r"^(.+), 3sigma of (\d+) samples$")
+STATISTIC = characteristics.STATISTIC
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TITLE_LINE = re.compile(r"^\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C(, .*)?$")
 
@@ -328,28 +331,6 @@ def plot_startup(run, command, path, entries, point="tt_vdd_1.6"):
 
 
 # residual offset
-
-def read_values(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    if not rows or rows[0] != VALUES_HEADER:
-        raise ValueError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    entries = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(VALUES_HEADER):
-            raise ValueError(f"{path}:{number}: {len(row)} fields")
-        try:
-            value = float(row[2])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: value {row[2]!r}") from None
-        if not np.isfinite(value):
-            raise ValueError(f"{path}:{number}: value {row[2]!r}")
-        entries.append(dict(zip(VALUES_HEADER, row), value=value))
-    return entries
-
 
 def worst_point(entries, row):
     """Point of a 3sigma row whose mean -/+ 3 sigma reaches furthest from zero."""

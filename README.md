@@ -38,41 +38,51 @@ measures 53.7 um by 65.1 um (3,497 um2).
 
 ## Results
 
-All figures come from `signoff run signoff/chopamp.toml` in `.ci/run` on a
-clean clone on 2026-12-25, on the schematic netlists with estimated wire loads
-(no layout is extracted yet). Each is the worst case over the row's corners and
-points. The offset and ripple rows give |mean| + 3 sigma over 20 fixed-seed
-mismatch samples, and the gain mismatch row the range of its 20 samples.
+All figures come from `signoff run` on both configurations in `.ci/run` on a
+clean clone on 2026-12-25. In `signoff/chopamp.toml` chop_stage is simulated
+from its extracted layout (capacitance only) and stage2, bias, clkgen and fbnet
+from their schematics with estimated wire loads, so the Source column says
+"extracted" for these rows. signoff's own table labels them "met on the
+schematic", because not every cell is extracted. Each figure is the worst case
+over the row's corners and points. The offset and ripple rows give
+|mean| + 3 sigma over 20 fixed-seed mismatch samples, and the gain mismatch
+row the range of its 20 samples. The datasheet (`doc/datasheet.rst`) gives
+the minimum, typical and maximum of every row.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset, chopping | within +/-100 uV | -75.0 uV | ss, 1.6 V, -40 C | schematic, 20 samples |
-| residual offset at vcm 0.72 V | within +/-100 uV | -81.1 uV | ss, 1.6 V, 85 C | schematic, 20 samples |
-| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -80.0 uV | ss, 1.6 V, -40 C, 49.7 % | schematic, 20 samples |
-| offset with clocks frozen (reported) | none | -3.02 mV | tt, 1.6 V, -40 C | schematic, 20 samples |
-| closed-loop gain, typical | 38.8 to 40.2 dB | 39.70 dB | tt, vcm 0.72 and 0.90 V | schematic |
-| closed-loop gain, every corner | 38.8 to 40.2 dB | 39.69 to 39.70 dB | all | schematic |
-| closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.56 to 39.84 dB | tt, vcm 0.90 V | schematic, 20 samples |
-| -3 dB bandwidth | 10 kHz or more | 12.5 kHz | ss | schematic |
-| loop phase margin | 60 deg or more | 91.1 deg | tt | schematic |
-| unity-gain phase margin (stretch) | 50 deg or more | 59.1 deg | ff | schematic |
-| white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 22.7 nV/rtHz | ff | schematic |
-| bias start-up from a 10 us ramp | 20 us or less | 10.1 us | ss, 1.6 V | schematic |
-| supply current | 120 uA or less | 65.2 uA | tt | schematic |
-| output ripple (stretch) | 60 mVpp or less | 49.1 mVpp | tt | schematic, 20 samples |
-| model ripple against transistors | 20 % or less | not built | | |
-| first-stage gain A1 | 42 dB or more | 42.8 dB | ff, 1.6 V, 85 C, vcm 0.90 V | schematic |
-| pair VDS - VDSsat | 50 mV or more | 390 mV | ss, 1.6 V, -40 C, vcm 0.90 V | schematic |
-| tail VDS - VDSsat | 50 mV or more | 79 mV | ff, 1.6 V, 85 C, vcm 0.72 V | schematic |
-| switch on-resistance | 2 kOhm or less | 1.59 kOhm | ss, 1.6 V, vcm 0.90 V | switch devices alone |
-| clock non-overlap | 3 to 10 ns | 4.3 to 8.4 ns | ff to ss | schematic |
-| phase-to-complement skew | 1 ns or less | 0.14 ns | ss | schematic |
+| residual offset, chopping | within +/-100 uV | -22.9 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
+| residual offset at vcm 0.72 V | within +/-100 uV | 45.8 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
+| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -29.8 uV | ss, 1.6 V, -40 C, 50.3 % | extracted, 20 samples |
+| offset with clocks frozen (reported) | none | -1.90 mV | tt, 1.6 V, -40 C | extracted, 20 samples |
+| closed-loop gain, typical | 38.8 to 40.2 dB | 39.76 to 39.78 dB | tt, vcm 0.72 and 0.90 V | extracted |
+| closed-loop gain, every corner | 38.8 to 40.2 dB | 39.75 to 39.78 dB | all | extracted |
+| closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.67 to 39.87 dB | tt, vcm 0.90 V | extracted, 20 samples |
+| -3 dB bandwidth | 10 kHz or more | 12.32 kHz | ss | extracted |
+| loop phase margin | 60 deg or more | 91.1 deg | ff | extracted |
+| unity-gain phase margin (stretch) | 50 deg or more | 54.1 deg | ff | extracted |
+| white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 23.3 nV/rtHz | ff | extracted |
+| bias start-up from a 10 us ramp | 20 us or less | 12.9 us | ss, 1.6 V | extracted |
+| supply current | 120 uA or less | 63.7 uA | tt | extracted |
+| output ripple (stretch) | 60 mVpp or less | 33.7 mVpp | tt | extracted, 20 samples |
+| model ripple against transistors | 20 % or less | MODEL_RESULT | tt | model against extracted, 2 samples |
+| chop_stage area (reported) | none | 3,497 um2 | drawn core | layout |
+| first-stage gain A1 | 42 dB or more | 43.2 dB | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| pair VDS - VDSsat | 50 mV or more | 312 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| tail VDS - VDSsat | 50 mV or more | 78 mV | ff, 1.6 V, 85 C, vcm 0.72 V | extracted |
+| switch on-resistance, both choppers | 2 kOhm or less | 1.61 kOhm | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| v(o1) - v(g), no mismatch | within +/-0.5 mV | -0.39 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| clock non-overlap | 3 to 10 ns | 4.19 to 8.07 ns | ff to ss | extracted |
+| phase-to-complement skew | 1 ns or less | 0.16 ns | ff | extracted |
+| phase-line coupling, g1 against g2 and d1 against d2 | 0.2 fF or less | 0.00 fF | drawn core | extracted capacitors |
 
 The offset rows at 0.72 V and at the duty-cycle ends, the gain mismatch row and
-the last six rows are
-the project's own, on the design budgets. The pending
-list (`signoff/pending`) holds the model, the drawn core and the other parts not
-built yet, so the run ends in SIGNOFF OPEN.
+the last eight rows are the project's own, on the design budgets. The last two
+and the area come from `signoff/chop_stage.toml`, which also passes Magic and
+KLayout DRC with zero errors and netgen LVS. The two planted circuit faults
+(start-up branch disconnected, one bias multiplier unit on vbn) and the
+planted layout fault (one demodulator via left out) are each caught by the row
+they aim at. CI_VERDICT
 
 ## Ports
 
@@ -119,11 +129,16 @@ so the sink then settles with the filter's time constant of about 8 us.
     make gds         # draws chop_stage into build/gds/chop_stage.gds
     make layout-png  # redraws doc/chop_stage.png from the GDS
     make crossings   # shortest bench of each block at the crossings, into doc/crossings.rst
+    make model-params          # model parameters of tt mismatch sample 1, into build/model/params_tt.txt
+    make spectrum              # model output spectrum over 10,000 chop periods, doc/spectrum.png
+    make offset-vs-fchop       # model offset against chop frequency, doc/offset_fchop.png
+    make plots DATASHEET_RUN=build/signoff/chopamp            # datasheet curves of a signoff run
+    make characteristics DATASHEET_RUN=build/signoff/chopamp  # doc/characteristics.rst of that run
 
 They install the Python packages they need first (`requirements.txt`, which
 holds gdstk for the layout). `make gmid` builds the gm/ID tables in
 `build/gmid/`. CI runs `.ci/run`, which installs what it uses and calls
-`make check`. `make crossings` is not part of `make check`.
+`make check`. `make crossings`, the model's long records and the datasheet targets are not part of `make check`. The long records need Verilator, and the model bench needs Icarus Verilog, which `.ci/run` installs when it is missing.
 
 ## Sign-off
 
@@ -149,6 +164,9 @@ from them.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with the electrical characteristics (`doc/characteristics.rst`, generated from a signoff run) and the main curves
+- `doc/model.rst`: the behavioural model, how its parameters are measured, and its agreement with the transistors
+- `doc/records.rst`: the model's long records, output spectrum and offset against chop frequency
 - `doc/design_review.rst`: the review of the plan and of the first landed circuit, with the row that covers each finding
 - `doc/failures.rst`: design failures met so far, with cause and fix
 - `doc/runs.rst`: the counted run table of the sign-off run and the recorded runs
