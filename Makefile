@@ -52,9 +52,11 @@ spectrum: deps $(RECORDS_TB) $(RECORDS_PARAMS)
 	$(PYTHON) tools/records.py spectrum --simulator $(RECORDS_TB) --params $(RECORDS_PARAMS) \
 		--out build/records/spectrum --plot doc/spectrum.png
 
+# phase edges fall on whole model steps, so the sweep takes a 0.125 ns step to keep the
+# clock's duty error of about 0.26 ns at 1 MHz
 offset-vs-fchop: deps $(RECORDS_TB) $(RECORDS_PARAMS)
 	$(PYTHON) tools/records.py offset-vs-fchop --simulator $(RECORDS_TB) --params $(RECORDS_PARAMS) \
-		--out build/records/offset_fchop --plot doc/offset_fchop.png
+		--dt 0.125e-9 --out build/records/offset_fchop --plot doc/offset_fchop.png
 
 # datasheet curves and electrical characteristics of one signoff run of the amplifier
 # PLOT_OPTIONS can take the loop, ac and startup curves from a signoff sim (--curves, --curves-command)

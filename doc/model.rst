@@ -12,9 +12,12 @@ is a required plusarg, and the model stops when one is missing.
 Equations
 ---------
 
-With T = 1/fchop and t' = t mod T, ph1 is asserted for tgap <= t' < duty T and
-ph2 for t' >= duty T + tgap. The chopper sign c is +1 in ph1, -1 in ph2 and 0
-in the gaps.
+The clock counts whole steps. A chop period T = 1/fchop is N = round(T/dt)
+steps long, and the model stops when T is not a whole number of steps. With k
+the step number modulo N, ph1 is asserted for round(tgap/dt) <= k <
+round(duty T/dt) and ph2 for k >= round(duty T/dt) + round(tgap/dt), so every
+period has phases of the same length and the duty has a resolution of one step.
+The chopper sign c is +1 in ph1, -1 in ph2 and 0 in the gaps.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +139,7 @@ The small-signal parameters are the mean of the two phases. The model then runs
 over the same 120 us with vin = 0, and both records are reduced by the offset
 functions of benches/chopped.py over the ten periods ending at 120 us, with the
 closed-loop gain of the clock held low, as in the offset bench. The bench
-prints ripple_err_pct = 100 |model - transistors| / transistors of the
+prints ``ripple_err_pct = 100 |model - transistors| / transistors`` of the
 ripple, both ripples and offsets, and the parameters with their units in their
 names, and it writes the plusargs to model_params.txt in its run folder.
 ``make model-params`` copies those of the first tt sample to
@@ -151,9 +154,10 @@ Comparison with the transistors
 
 The model_ripple row was run with
 ``signoff sim signoff/chopamp.toml model --corner tt --out build/model-sim -j 2``
-(``make model-params``). The transistor figures come from chop_stage's
-extracted layout with the other cells' schematics. The model figures come from
-the model on the parameters of the same sample.
+(``make model-params``), on the model that counts whole steps. The transistor
+figures come from chop_stage's extracted layout with the other cells'
+schematics. The model figures come from the model on the parameters of the
+same sample.
 
 .. list-table::
    :header-rows: 1
@@ -170,14 +174,14 @@ the model on the parameters of the same sample.
      - 8.47
      - 9.27
      - 8.57
-     - 6.45
+     - 6.40
      - 13.67
      - 163.8
      - 453.9
    * - tt sample 2
      - 14.73
      - 15.41
-     - 4.46
+     - 4.45
      - 3.28
      - 10.01
      - 162.9
@@ -194,8 +198,15 @@ in both. The transistors' output carries a spike of about 0.4 mV at each
 closing edge, coupled through cc from o1, where the demodulator's own charge
 moves o1 by -0.8 mV at the opening and by up to +2 mV at the closing. The model
 has charge packets at inp and fb only, so the spike is missing from its
-peak-to-peak. The model's offset is not part of the row, and it differs from
-the transistors' by 7 uV in both samples.
+peak-to-peak. The model's offset is not part of the row, and it is 6.7 to 7.3
+uV below the transistors' in the two samples.
+
+The model figures of this table were made again after the model's clock was
+changed to count whole steps. Against the run before the change, the ripples
+and errors are the same to the digits shown except the error of sample 2
+(4.46 % before), and the model's offset of sample 1 moved from 6.45 to
+6.40 uV. The model's phase lengths at 250 kHz are given in the Model records
+chapter, section Phase lengths.
 
 Planted fault
 -------------
@@ -204,7 +215,12 @@ tests/faults/bias_wide_drain.patch puts the drain of xwide4, the fourth unit of
 the bias multiplier, on vbn in place of vp. The runs below were made on a copy
 of the project with ``make gds`` and the patch applied by ``patch -p1``.
 Bandwidths come from ``signoff sim signoff/chopamp.toml ac -j 2``, the model
-figures from the model bench at tt as above.
+figures from the model bench at tt as above
+(``signoff sim signoff/chopamp.toml model --corner tt -j 2``). The model bench
+on the patched copy was run again after the model's clock was changed to count
+whole steps, and it gave the figures of the table to the digits shown, with
+model offsets of 8.61 and 6.62 uV. The bandwidth and supply current runs were
+not repeated, because they do not use the model.
 
 .. list-table::
    :header-rows: 1

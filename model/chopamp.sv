@@ -77,9 +77,9 @@ module chopamp_model (
       $fatal(1, "chopamp_model: the gap does not fit in both phases");
 
     // the clock counts whole steps, so every period has phases of the same length
-    period_steps = $rtoi(1.0 / (fchop * dt) + 0.5);
-    gap_steps = $rtoi(tgap / dt + 0.5);
-    ph1_end_steps = $rtoi(duty / (fchop * dt) + 0.5);
+    period_steps = longint'($rtoi(1.0 / (fchop * dt) + 0.5));
+    gap_steps = longint'($rtoi(tgap / dt + 0.5));
+    ph1_end_steps = longint'($rtoi(duty / (fchop * dt) + 0.5));
     if (period_steps * dt * fchop > 1.0 + 1e-9 || period_steps * dt * fchop < 1.0 - 1e-9)
       $fatal(1, "chopamp_model: the chop period must be a whole number of steps");
     step = 0;

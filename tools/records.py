@@ -487,10 +487,15 @@ def main(arguments=None):
     parser.add_argument("--plot", type=Path, required=True, help="PNG to write")
     parser.add_argument("--fchop-khz", type=float, action="append",
                         help="chop frequency, offset-vs-fchop only (default 25 to 1000 kHz)")
+    parser.add_argument("--dt", type=float, help="model step in s, in place of the parameter file's")
     options = parser.parse_args(arguments)
 
     try:
         params, notes = read_params(options.params)
+        if options.dt is not None:
+            if not options.dt > 0:
+                raise RecordError(f"the model step {options.dt:g} s is not positive")
+            params = dict(params, dt=options.dt)
         options.out.mkdir(parents=True, exist_ok=True)
         options.plot.parent.mkdir(parents=True, exist_ok=True)
         if options.mode == "spectrum":
