@@ -244,7 +244,7 @@ not repeated, because they do not use the model.
      - 8.47, 14.73
      - 2.83, 4.43
    * - ripple error, samples 1 and 2 (%)
-     - 8.57, 4.46
+     - 8.57, 4.45
      - 15.2, 13.1
 
 The bandwidth row fails at tt and ss. The model still follows the transistors
