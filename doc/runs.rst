@@ -62,8 +62,8 @@ reltol of 1e-4, alone on one core (recorded below). The table counts the runs of
 
 The 340 offset runs carry most of the CPU time. One model run takes about
 35 s (30 s of ngspice, of which 23 s is the chopped transient, and 4 s of the
-model in Icarus Verilog). The whole ``make check`` took 1506 s on a clean clone
-before the model bench was added.
+model in Icarus Verilog). The whole ``make check``, with the model bench and both
+configurations, took 1157 s in ``.ci/run`` on a clean clone on 2026-12-25.
 
 ``signoff run signoff/chop_stage.toml`` takes about 10 s: Magic and KLayout DRC,
 LVS, extraction, six switch runs, the coupling bench and the planted layout

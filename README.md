@@ -65,7 +65,7 @@ the minimum, typical and maximum of every row.
 | bias start-up from a 10 us ramp | 20 us or less | 12.9 us | ss, 1.6 V | extracted |
 | supply current | 120 uA or less | 63.7 uA | tt | extracted |
 | output ripple (stretch) | 60 mVpp or less | 33.7 mVpp | tt | extracted, 20 samples |
-| model ripple against transistors | 20 % or less | MODEL_RESULT | tt | model against extracted, 2 samples |
+| model ripple against transistors | 20 % or less | 8.57 % (model 8.47, transistors 9.27 mVpp) | tt, sample 1 | model against extracted, 2 samples |
 | chop_stage area (reported) | none | 3,497 um2 | drawn core | layout |
 | first-stage gain A1 | 42 dB or more | 43.2 dB | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
 | pair VDS - VDSsat | 50 mV or more | 312 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
@@ -82,7 +82,8 @@ and the area come from `signoff/chop_stage.toml`, which also passes Magic and
 KLayout DRC with zero errors and netgen LVS. The two planted circuit faults
 (start-up branch disconnected, one bias multiplier unit on vbn) and the
 planted layout fault (one demodulator via left out) are each caught by the row
-they aim at. CI_VERDICT
+they aim at. The pending list (`signoff/pending`) is empty, and both runs end
+in SIGNOFF PASS. `make check` took 1157 s in that run.
 
 ## Ports
 
