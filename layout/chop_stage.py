@@ -1,3 +1,16 @@
+"""Draws chop_stage with gdstk into build/gds/chop_stage.gds, or the path given.
+
+From the bottom up: the input pair (ABBA on one side, BAAB on the other, with a
+dummy at each end and one in the middle), the eight tail units, the chopper band
+(input chopper and demodulator, the left half a mirror of the right, so each
+phase strap couples to both sides of the pair alike), and the loads in two rows
+with d1 and d2 fingers in a checkerboard. Implant and lvtn enclosures are drawn
+with each device row; four tap rows run the full width, below the pair, between
+the tail and the band, between the band and the loads, and above the loads. The
+ports and the nets that benches probe (g, d1, d2, g1, g2, tail) are labelled on
+met1. The device sizes below must equal those of cells/chop_stage.spice.
+"""
+
 import math
 import sys
 from pathlib import Path
