@@ -13,13 +13,18 @@ which leaves $SIGNOFF_DIR/chopped.txt: a header line "time vo vi", then one
 line of three numbers (s, V, V) for every time point, in time order. The
 offset deck also writes $SIGNOFF_DIR/gain.txt, one line
 "closed_loop_gain = NUMBER" from an .ac at 10 Hz of the same netlist and
-sample with the clock held.
+sample with the clock held, and $SIGNOFF_DIR/balance.txt, a header line
+"time balance" and the record of v(o1) - v(g).
 
     python3 benches/chopped.py offset --period-us 4 --end-us 120 --periods 10
         vos_uv            mean of vo over the periods that end at 120 us, divided by
                           the closed-loop gain of gain.txt
         ripple_mvpp       mean over those periods of the peak-to-peak vo in each
         closed_loop_gain  the gain that vos_uv was divided by
+        o1_minus_g_mv     mean of v(o1) - v(g) over the same periods
+        ripple_settle_us  from the clock's start (--start-us) to the end of the last whole
+                          period whose peak-to-peak vo exceeds the final ripple (ripple_mvpp)
+                          by more than --band-mvpp
 
     python3 benches/chopped.py gain --period-us 4 --end-us 120 --end-us 240 --periods 10
         gain_db      20 log10 of the vo step over the vi step, each the mean over
@@ -41,6 +46,7 @@ import numpy as np
 
 MIN_POINTS_PER_PERIOD = 20
 HEADER = ["time", "vo", "vi"]
+BALANCE_HEADER = ["time", "balance"]
 GAIN_NAME = "closed_loop_gain"
 
 # a gain of 100 set by the feedback network, so anything outside this range is a broken run
@@ -53,17 +59,17 @@ class RecordError(Exception):
 
 # record
 
-def parse_record(text):
+def parse_record(text, header=HEADER):
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise RecordError("the record is empty")
-    if [name.lower() for name in lines[0]] != HEADER:
-        raise RecordError(f"the header is {' '.join(lines[0])!r}, not {' '.join(HEADER)!r}")
+    if [name.lower() for name in lines[0]] != header:
+        raise RecordError(f"the header is {' '.join(lines[0])!r}, not {' '.join(header)!r}")
 
     values = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise RecordError(f"line {number} has {len(fields)} fields, not {len(HEADER)}")
+        if len(fields) != len(header):
+            raise RecordError(f"line {number} has {len(fields)} fields, not {len(header)}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
@@ -74,12 +80,13 @@ def parse_record(text):
     if len(values) < 2:
         raise RecordError("the record holds fewer than two time points")
 
-    time, vo, vi = np.array(values).T
+    columns = np.array(values).T
+    time = columns[0]
     # equal neighbours are kept because ngspice can print two close time points alike
     if np.any(np.diff(time) < 0):
         line = int(np.argmax(np.diff(time) < 0)) + 3
         raise RecordError(f"time goes back at line {line}")
-    return time, vo, vi
+    return tuple(columns)
 
 
 def parse_gain(text):
@@ -105,14 +112,14 @@ def read_gain(path):
     return parse_gain(text)
 
 
-def read_record(path):
+def read_record(path, header=HEADER):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise RecordError(f"{path} is not text") from None
-    return parse_record(text)
+    return parse_record(text, header)
 
 
 # windows
@@ -183,6 +190,31 @@ def offset_figures(time, vo, period, end, count, gain):
     }
 
 
+def settling_time(time, vo, period, start, end, count, band):
+    """Time from start to the end of the last whole period whose swing exceeds the final one by band.
+
+    The final swing is the mean over the count periods that end at end, and 0 means that no
+    period after start exceeds it by band.
+    """
+    if band <= 0:
+        raise RecordError("the settling band must be positive")
+    first, end = window(time, period, end, count)
+    if start < time[0] or start >= first:
+        raise RecordError(f"the clock's start at {start * 1e6:.6g} us lies outside the record or inside the final window")
+    final = mean_swing(time, vo, first, end, count)
+    periods = int((end - start) / period + 1e-6)
+    settled = 0.0
+    for index in range(periods):
+        low, high = start + index * period, start + (index + 1) * period
+        points = np.count_nonzero((time >= low) & (time < high))
+        if points < MIN_POINTS_PER_PERIOD:
+            raise RecordError(f"the period from {low * 1e6:.6g} us holds {points} time points, fewer than {MIN_POINTS_PER_PERIOD}")
+        _, values = clip(time, vo, low, high)
+        if values.max() - values.min() > final + band:
+            settled = high - start
+    return settled
+
+
 def gain_figures(time, vo, vi, period, ends, count):
     first, second = sorted(ends)
     if second - first < count * period * (1 - 1e-9):
@@ -214,6 +246,9 @@ def main(arguments=None):
     parser.add_argument("--periods", type=int, default=10, help="whole periods a window holds (default %(default)s)")
     parser.add_argument("--file", type=Path, help="record (default $SIGNOFF_DIR/chopped.txt)")
     parser.add_argument("--gain-file", type=Path, help="closed-loop gain, offset only (default $SIGNOFF_DIR/gain.txt)")
+    parser.add_argument("--balance-file", type=Path, help="v(o1) - v(g), offset only (default $SIGNOFF_DIR/balance.txt)")
+    parser.add_argument("--start-us", type=float, help="first clock edge, for the ripple's settling (offset only)")
+    parser.add_argument("--band-mvpp", type=float, default=1.0, help="settling band over the final ripple (default %(default)s)")
     options = parser.parse_args(arguments)
 
     wanted = {"offset": 1, "gain": 2}[options.mode]
@@ -233,8 +268,15 @@ def main(arguments=None):
         period = options.period_us / 1e6
         ends = [end / 1e6 for end in options.end_us]
         if options.mode == "offset":
+            if options.start_us is None:
+                raise RecordError("offset takes --start-us, the clock's first edge")
             gain = read_gain(default(options.gain_file, "gain.txt"))
             figures = offset_figures(time, vo, period, ends[0], options.periods, gain)
+            balance_time, balance = read_record(default(options.balance_file, "balance.txt"), BALANCE_HEADER)
+            start, end = window(balance_time, period, ends[0], options.periods)
+            figures["o1_minus_g_mv"] = average(balance_time, balance, start, end) * 1e3
+            figures["ripple_settle_us"] = settling_time(time, vo, period, options.start_us / 1e6, ends[0],
+                                                        options.periods, options.band_mvpp / 1e3) * 1e6
         else:
             figures = gain_figures(time, vo, vi, period, ends, options.periods)
     except RecordError as error:

@@ -10,12 +10,15 @@ vsrc src 0 pulse(0 {vdd} 0.5u 5n 5n 1.995u 4u)
 rsrc src clk 1k
 xclk clk ph1 ph1b ph2 ph2b vddclk 0 clkgen
 
-* both choppers at mid-rail
+* both choppers and the loop at mid-rail
 vcm cm 0 0.9
 rinp cm inp 1k
 rinn cm inn 1k
-xchop inp inn o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
+xchop inp inn cpr cm o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
 xbias vbn vdd 0 bias
+
+* ripple-reduction loop on the same phase lines, enabled, its output held at mid-rail
+xrrl cm ph1 ph1b ph2 ph2b vdd cpr cm vbn vdd 0 rrl
 
 * about 1 mohm holds o1 near mid-rail in place of the second stage
 xhold o1 cm 0 sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -27,6 +30,7 @@ cw3 ph2 0 40f
 cw4 ph2b 0 40f
 
 .control
+set num_threads=1
 save v(ph1) v(ph1b) v(ph2) v(ph2b) i(vclk)
 
 * trtol=1 keeps the edge times within 0.02 ns of a fixed 0.05 ns step, in a tenth of its run time

@@ -1,6 +1,6 @@
 offset with the clock held high, choppers in ph1
 .include cells/chopamp.spice
-.param vcm=0.9
+.param vcm=0.9 loop=1
 
 * supply
 vdd vdd 0 {vdd}
@@ -15,10 +15,19 @@ eref ref 0 brref 0 1
 vclk clksrc 0 {vdd}
 rclk clksrc clk 1k
 
-xdut inp ref out clk vdd 0 chopamp
+* loop enable behind 1 kohm
+vrrl rrlsrc 0 {loop*vdd}
+rrrl rrlsrc rrl 1k
+* the held clock leaves the loop in reset (cp = cn) whatever rrl is: its clock-loss detector sees no edge
+
+xdut inp ref out clk rrl vdd 0 chopamp
 cl out 0 10p
 
+* klu: a quarter less time than the default solver on these transients
+.option klu
+
 .control
+set num_threads=1
 * closed-loop gain at 10 Hz of this netlist and sample, for the input referral
 ac lin 1 10 10
 let gain = abs(v(out))/abs(v(sig) - v(brref))

@@ -1,6 +1,6 @@
 closed-loop gain from +2 mV and -2 mV steps, chopping
 .include cells/chopamp.spice
-.param vcm=0.9
+.param vcm=0.9 loop=1
 
 * supply
 vdd vdd 0 {vdd}
@@ -15,12 +15,20 @@ eref ref 0 brref 0 1
 vclk clksrc 0 pulse(0 {vdd} 1u 5n 5n 1.995u 4u)
 rclk clksrc clk 1k
 
-xdut inp ref out clk vdd 0 chopamp
+* loop enable behind 1 kohm
+vrrl rrlsrc 0 {loop*vdd}
+rrrl rrlsrc rrl 1k
+
+xdut inp ref out clk rrl vdd 0 chopamp
 cl out 0 10p
 
 * each level settles for 80 us, then ten chop periods are averaged
 .tran 10n 240u 0 20n
+* klu: a quarter less time than the default solver on these transients
+.option klu
+
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames

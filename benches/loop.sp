@@ -1,6 +1,6 @@
 loop gain with the feedback network and 10 pF, and in unity-gain feedback, clock held high
 .include cells/chopamp.spice
-.param vcm=0.9
+.param vcm=0.9 loop=1
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -8,11 +8,16 @@ vin inp 0 {vcm}
 vref ref 0 {vcm}
 
 * clock held high behind 1 kohm
+* the held clock leaves the loop in reset (cp = cn) whatever rrl is: its clock-loss detector sees no edge
 vclk clksrc 0 {vdd}
 rclk clksrc clk 1k
 
+* loop enable behind 1 kohm
+vrrl rrlsrc 0 {loop*vdd}
+rrrl rrlsrc rrl 1k
+
 * gain of 100: loop broken at inn, closed for dc through lbrk, driven for ac through cbrk
-xa inp inn out clk vdd 0 amp
+xa inp inn out ref clk rrl vdd 0 amp
 xfb out fb ref 0 fbnet
 cl out 0 10p
 lbrk fb inn 1t
@@ -20,7 +25,7 @@ cbrk inn drv 1
 vdrv drv 0 dc 0 ac 1
 
 * unity gain, broken the same way
-xau inp innu outu clk vdd 0 amp
+xau inp innu outu ref clk rrl vdd 0 amp
 clu outu 0 10p
 lbrku outu innu 1t
 cbrku innu drvu 1
@@ -28,6 +33,7 @@ vdrvu drvu 0 dc 0 ac 1
 
 .ac dec 40 10 100meg
 .control
+set num_threads=1
 run
 let lg = -v(fb)/v(inn)
 let lgdb = db(lg)

@@ -1,6 +1,6 @@
 input-referred noise estimate at 250 kHz, clock held high
 .include cells/chopamp.spice
-.param vcm=0.9
+.param vcm=0.9 loop=1
 
 * supply
 vdd vdd 0 {vdd}
@@ -15,11 +15,17 @@ eref ref 0 brref 0 1
 vclk clksrc 0 {vdd}
 rclk clksrc clk 1k
 
-xdut inp ref out clk vdd 0 chopamp
+* loop enable behind 1 kohm
+vrrl rrlsrc 0 {loop*vdd}
+rrrl rrlsrc rrl 1k
+* the held clock leaves the loop in reset (cp = cn) whatever rrl is: its clock-loss detector sees no edge
+
+xdut inp ref out clk rrl vdd 0 chopamp
 cl out 0 10p
 
 * ngspice has no periodic noise analysis, so this is the unchopped white floor as an estimate
 .control
+set num_threads=1
 noise v(out) vsig lin 3 249k 251k
 setplot noise1
 let en_nv = 1e9*inoise_spectrum[1]

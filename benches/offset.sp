@@ -1,6 +1,6 @@
 residual offset and ripple, chopping
 .include cells/chopamp.spice
-.param vcm=0.9 duty=0.5 rsource=1k
+.param vcm=0.9 duty=0.5 rsource=1k loop=1
 
 * supply
 vdd vdd 0 {vdd}
@@ -15,14 +15,22 @@ eref ref 0 brref 0 1
 vclk clksrc 0 pulse(0 {vdd} 1u 5n 5n {duty*4u - 5n} 4u)
 rclk clksrc clk 1k
 
-xdut inp ref out clk vdd 0 chopamp
+* loop enable behind 1 kohm
+vrrl rrlsrc 0 {loop*vdd}
+rrrl rrlsrc rrl 1k
+
+xdut inp ref out clk rrl vdd 0 chopamp
 cl out 0 10p
 
 * the default reltol of 1e-3 moved one sample's chopped offset by 2 to 10 uV with the step
 * control alone; 1e-4 agrees with 3e-5, with a 5 ns step and with gear within 0.1 uV
 .option reltol=1e-4
 
+* klu took a loop-enabled run at ss from 31 to 24 s and moved its offset by 0.02 uV
+.option klu
+
 .control
+set num_threads=1
 * closed-loop gain of this netlist and sample at 10 Hz, clock held low, for the input referral
 ac lin 1 10 10
 let gain = abs(v(out))/abs(v(sig) - v(brref))
@@ -35,5 +43,7 @@ set wr_vecnames
 let vo = v(out) - v(ref)
 let vi = v(sig) - v(ref)
 wrdata chopped.txt vo vi
+let balance = v(xdut.xamp.o1) - v(xdut.xamp.xcs.g)
+wrdata balance.txt balance
 .endc
 .end

@@ -13,7 +13,8 @@ xbias vbn vdd 0 bias
 
 * first stage loaded by the second
 vin inp 0 dc {vcm} ac 1
-xdut inp inn o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
+* the loop holds cp = cn at the reference, the input common mode, while the phases are held
+xdut inp inn inp inp o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
 xs2 o1 out inp vbn vdd 0 stage2
 cl out 0 10p
 
@@ -36,6 +37,7 @@ vrtd rtd 0 0
 xrt rtd vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
+set num_threads=1
 op
 let vds_pair1 = v(xdut.d1) - v(xdut.tail)
 let vds_pair2 = v(xdut.d2) - v(xdut.tail)

@@ -5,18 +5,20 @@ bias start-up of the whole amplifier from a supply ramp
 * sink current can be read at zero-volt sources. keep this in step with those two files.
 * stage2's vss port also returns the currents that charge the sink gate filter and drain its
 * bypass gate, about 0.1 % of the sink current at most once vbs has settled.
-.subckt probedamp inp ref out clk vdd vss tailvss sinkvss
+.subckt probedamp inp ref out clk rrl vdd vss tailvss sinkvss
 xclk clk ph1 ph1b ph2 ph2b vdd vss clkgen
 xbias vbn vdd vss bias
-xcs inp fb o1 ph1 ph1b ph2 ph2b vbn vdd tailvss chop_stage
+xcs inp fb cp ref o1 ph1 ph1b ph2 ph2b vbn vdd tailvss chop_stage
 xs2 o1 out fb vbn vdd sinkvss stage2
+xrrl out ph1 ph1b ph2 ph2b rrl cp ref vbn vdd vss rrl
 xfb out fb ref vss fbnet
 cw1 ph1 vss 40f
 cw2 ph1b vss 40f
 cw3 ph2 vss 40f
 cw4 ph2b vss 40f
 cw5 vbn vss 20f
-cw6 fb vss 20f
+cw6 cp vss 10f
+cw7 fb vss 20f
 .ends
 
 .param vcm=0.9
@@ -29,10 +31,11 @@ vbr brref 0 pwl(0 0 10u {vcm})
 rsig brref inp 1k
 eref ref 0 brref 0 1
 
-* clock held high behind 1 kohm
+* clock held high behind 1 kohm, loop enabled, so the loop's bias units load vbn and it stays in reset
 rclk vdd clk 1k
+rrrl vdd rrl 1k
 
-xdut inp ref out clk vdd 0 tailvss sinkvss probedamp
+xdut inp ref out clk rrl vdd 0 tailvss sinkvss probedamp
 vtail tailvss 0 0
 vsink sinkvss 0 0
 cl out 0 10p
@@ -46,13 +49,18 @@ vbrs brrefs 0 {vcm}
 rsigs brrefs inps 1k
 erefs refs 0 brrefs 0 1
 rclks vdds clks 1k
-xdesign inps refs outs clks vdds 0 tailvsss sinkvsss probedamp
+rrrls vdds rrls 1k
+xdesign inps refs outs clks rrls vdds 0 tailvsss sinkvsss probedamp
 vtaild tailvsss 0 0
 vsinkd sinkvsss 0 0
 cls outs 0 10p
 .nodeset v(xdesign.vbn)=0.65 v(xdesign.xbias.vp)={vdd-0.95}
 
+* klu: a quarter less time than the default solver on these transients
+.option klu
+
 .control
+set num_threads=1
 save i(vtail) i(vsink) i(vtaild) i(vsinkd)
 tran 10n 60u 0 50n
 meas tran itail_design avg i(vtaild) from=55u to=60u

@@ -2,7 +2,7 @@
 .subckt stage2 o1 out cm vbn vdd vss
 
 * common source
-* sixteen copies of the drawn load finger of chop_stage (w 7, l 8) at 2.5 uA each, so o1 sits at g
+* sixteen copies of the drawn load finger of chop_stage (w 7, l 8) at 2.81 uA each, so o1 sits at g
 * by construction. a wider finger would differ in vt and current density from the drawn one.
 xm6_1 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm6_2 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -22,7 +22,7 @@ xm6_15 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.
 xm6_16 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * sink cascode
-* sixteen copies of the drawn input pair finger (w 10, l 4) at 2.5 uA each, gates on the input common
+* eighteen copies of the drawn input pair finger (w 10, l 4) at 2.5 uA each, gates on the input common
 * mode, so the sink's drains sit at the pair's source voltage and the sink units copy the tail units'
 * vds. without it the sink ran 3 to 6 % hot against the tail and o1 sat 4 to 5 mV below g.
 xm8_1 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -41,9 +41,12 @@ xm8_13 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xm8_14 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm8_15 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm8_16 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_17 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm8_18 out cm sc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sink
-* sixteen bias units, 40 uA, gates on the filtered vbs
+* eighteen bias units, 45 uA, gates on the filtered vbs. the loads carry nine units (the input
+* pair's eight and the correction pair's one), and m6 has twice their fingers
 xm7_1 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7_2 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7_3 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -60,6 +63,8 @@ xm7_13 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 xm7_14 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7_15 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7_16 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_17 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_18 sc vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sink gate filter
 * the bias's flicker noise on vbn would reach the input through the sink, divided only by

@@ -211,15 +211,37 @@ def test_one_sparse_period_fails():
 
 # command line
 
+def balance_text(time, level):
+    return "time balance\n" + "".join(f"{t:.10e} {level:.10e}\n" for t in time)
+
+
 def test_script_offset(tmp_path):
-    (tmp_path / "chopped.txt").write_text(record_text(*settling_record(offset=-2e-3, ripple=30e-3)))
+    time, vo, vi = settling_record(offset=-2e-3, ripple=30e-3)
+    (tmp_path / "chopped.txt").write_text(record_text(time, vo, vi))
     (tmp_path / "gain.txt").write_text("closed_loop_gain = 97.5\n")
-    done = run_script(["offset", "--period-us", "4", "--end-us", "120", "--periods", "10"], tmp_path)
+    (tmp_path / "balance.txt").write_text(balance_text(time, -0.25e-3))
+    done = run_script(["offset", "--period-us", "4", "--end-us", "120", "--periods", "10", "--start-us", "0"], tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["vos_uv"]) == pytest.approx(-2e-3 / 97.5 * 1e6, abs=1e-3)
     assert float(figures["ripple_mvpp"]) == pytest.approx(30.0, abs=1e-3)
     assert float(figures["closed_loop_gain"]) == pytest.approx(97.5)
+    assert float(figures["o1_minus_g_mv"]) == pytest.approx(-0.25, abs=1e-6)
+    # the settling error of 0.5 V ends where the final window starts, after 20 periods
+    assert float(figures["ripple_settle_us"]) == pytest.approx(80.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("balance, start", [(None, "0"), ("time vo\n0 1\n", "0"), ("good", None)])
+def test_script_offset_needs_balance_and_start(tmp_path, balance, start):
+    time, vo, vi = settling_record(offset=-2e-3, ripple=30e-3)
+    (tmp_path / "chopped.txt").write_text(record_text(time, vo, vi))
+    (tmp_path / "gain.txt").write_text("closed_loop_gain = 97.5\n")
+    if balance is not None:
+        (tmp_path / "balance.txt").write_text(balance_text(time, 0.0) if balance == "good" else balance)
+    arguments = ["offset", "--period-us", "4", "--end-us", "120", "--periods", "10"]
+    done = run_script(arguments + (["--start-us", start] if start else []), tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
 
 
 def test_offset_divides_by_the_measured_gain():
@@ -280,7 +302,8 @@ def test_script_offset_fails_without_gain(tmp_path, gain):
     (tmp_path / "chopped.txt").write_text(record_text(*settling_record(offset=-2e-3, ripple=30e-3)))
     if gain is not None:
         (tmp_path / "gain.txt").write_text(gain)
-    done = run_script(["offset", "--period-us", "4", "--end-us", "120", "--periods", "10"], tmp_path)
+    (tmp_path / "balance.txt").write_text("time balance\n0 0\n")
+    done = run_script(["offset", "--period-us", "4", "--end-us", "120", "--periods", "10", "--start-us", "0"], tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
     assert "gain" in done.stderr
