@@ -15,7 +15,9 @@ vph2b ph2b 0 0
 xbias vbn vdd 0 bias
 vinp inp 0 {vcm}
 vinn inn 0 {vcm + 1m}
-xdut inp inn o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
+* the ripple loop holds its correction gates at the input common mode while the clock is held
+vref ref 0 {vcm}
+xdut inp inn ref ref o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
 xs2 o1 out inp vbn vdd 0 stage2
 cl out 0 10p
 

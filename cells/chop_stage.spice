@@ -1,5 +1,5 @@
-* chopped first stage: input chopper, lvt pair, tail, lvt loads, demodulator
-.subckt chop_stage inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss
+* chopped first stage: input chopper, lvt pair, correction pair, tail, lvt loads, demodulator
+.subckt chop_stage inp inn cp cn o1 ph1 ph1b ph2 ph2b vbn vdd vss
 
 * input chopper
 * ph1 puts inp on the gate of m2, whose drain feeds o1 in ph1, so the loop gain stays negative
@@ -27,8 +27,15 @@ xm2b d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 xm2c d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2d d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* correction pair
+* gm4 of the ripple-reduction loop. it shares the tail, so the loads carry exactly nine units
+* whatever the split, and runs at the input fingers' density, so its gates sit at the input common
+* mode (cn is ref). w = 2 um gives gm4 near 9 uS and a range of about +/-1.1 uA
+xm5a d1 cp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5b d2 cn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * tail
-* eight bias units, 20 uA
+* nine bias units, 22.5 uA: eight for the input pair, one for the correction pair
 xmt1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -37,6 +44,7 @@ xmt5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 xmt6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads
 * lvt, since pfet_01v8 near 1.17 V |VT| cold leaves the pair in triode at 1.6 V

@@ -1,14 +1,18 @@
 """Draws chop_stage with gdstk into build/gds/chop_stage.gds, or the path given.
 
 From the bottom up: the input pair (ABBA on one side, BAAB on the other, with a
-dummy at each end and one in the middle), the eight tail units, the chopper band
-(input chopper and demodulator, the left half a mirror of the right, so each
-phase strap couples to both sides of the pair alike), and the loads in two rows
-with d1 and d2 fingers in a checkerboard. Implant and lvtn enclosures are drawn
-with each device row; four tap rows run the full width, below the pair, between
-the tail and the band, between the band and the loads, and above the loads. The
-ports and the nets that benches probe (g, d1, d2, g1, g2, tail) are labelled on
-met1. The device sizes below must equal those of cells/chop_stage.spice.
+dummy at each end and one in the middle), the correction pair, the nine tail
+units, the chopper band (input chopper and demodulator, the left half a mirror
+of the right, so each phase strap couples to both sides of the pair alike), and
+the loads in two rows with d1 and d2 fingers in a checkerboard. Each correction
+finger sits above an outer finger of the pair and shares its drain and tail
+strips, cp on the d1 side and cn on the d2 side. The tail row has four fingers
+on each side of a ninth unit that lies across the axis, so the row stays a
+mirror image. Implant and lvtn enclosures are drawn with each device row; four
+tap rows run the full width, below the pair, between the tail and the band,
+between the band and the loads, and above the loads. The ports and the nets
+that benches probe (g, d1, d2, g1, g2, tail) are labelled on met1. The device
+sizes below must equal those of cells/chop_stage.spice.
 """
 
 import math
@@ -24,6 +28,7 @@ DEMOD_P = (8.0, 0.5)
 INPUT_N = (40.0, 1.0)
 INPUT_P = (40.0, 1.0)
 PAIR = (10.0, 4.0)
+CORRECTION = (4.0, 4.0)
 TAIL = (8.0, 4.0)
 LOAD = (7.0, 8.0)
 
@@ -102,6 +107,13 @@ def contacts(x, bottom, top):
     cuts(MCON, 0.17, 0.19, x - 0.085, bottom + 0.06, x + 0.085, top - 0.06)
 
 
+def contacts_across(left, right, y):
+    cuts(LICON, 0.17, 0.17, left + 0.06, y - 0.085, right - 0.06, y + 0.085)
+    box(LI, left - 0.02, y - 0.085, right + 0.02, y + 0.085)
+    cuts(MCON, 0.17, 0.19, left + 0.06, y - 0.085, right - 0.06, y + 0.085)
+    box(MET1, left, y - STRIP / 2, right, y + STRIP / 2)
+
+
 def wire(x, bottom, top):
     box(MET1, x - STRIP / 2, bottom, x + STRIP / 2, top)
 
@@ -152,7 +164,9 @@ pair_pad_far = tap_bottom + 1.2
 pair_pad_near = pair_pad_far + PAD_STEP
 pair_bottom = pair_pad_near + PAD_OFFSET
 pair_top = pair_bottom + PAIR[0]
-tail_track = pair_top + 0.7
+correction_bottom = pair_top + GAP
+correction_top = correction_bottom + CORRECTION[0]
+tail_track = correction_top + PAD_OFFSET
 tail_pad = tail_track + PAD_STEP
 tail_bottom = tail_pad + PAD_OFFSET
 tail_top = tail_bottom + TAIL[0]
@@ -233,6 +247,7 @@ pair_main = pair_first + 4 * pair_pitch + STRIP / 2
 pair_edge = pair_main + GAP + STRIP + pair_pitch
 pair_y = {"d1": pair_top - 1.2, "d2": pair_top - 0.6, "g1": pair_pad_near, "g2": pair_pad_far}
 dummies = [(-pair_pitch / 2, pair_pitch)]
+drains = {"d1": [], "d2": []}
 for sign in (1, -1):
     swap = {} if sign > 0 else {"d1": "d2", "d2": "d1", "g1": "g2", "g2": "g1"}
     strips, gates = fingers(sign * pair_first, sign * pair_pitch, 4, PAIR[1], PAIR[0], pair_bottom)
@@ -241,39 +256,78 @@ for sign in (1, -1):
             wire(xs, pair_bottom, tail_track + 0.16)
             via1(xs, tail_track)
         else:
-            wire(xs, pair_bottom, pair_top)
+            wire(xs, pair_bottom, correction_top if xs == strips[-1] else pair_top)
             via1(xs, pair_y[swap.get(net, net)])
+            drains[swap.get(net, net)].append(xs)
     for xg, net in zip(gates, ["g2", "g1", "g1", "g2"]):
         gate_pad(xg, PAIR[1], pair_y[swap.get(net, net)], pair_bottom)
     dummies.append((sign * (pair_main + GAP + STRIP / 2), sign * pair_pitch))
+
+    # correction finger above the outer pair finger, on its tail and drain strips
+    pitch = strips[-1] - strips[-2]
+    _, (xc,) = fingers(strips[-2], pitch, 1, CORRECTION[1], CORRECTION[0], correction_bottom)
+    gate_pad(xc, CORRECTION[1], tail_track, correction_top, via=False)
+    box(NPC, xc - CORRECTION[1] / 2, tail_track - 0.185, xc + CORRECTION[1] / 2, tail_track + 0.185)
+    labels["cn" if sign > 0 else "cp"] = (xc, tail_track)
 for first, pitch in dummies:
     strips, gates = fingers(first, pitch, 1, PAIR[1], PAIR[0], pair_bottom)
     for xs in strips:
         wire(xs, tap_bottom, pair_top)
     gate_pad(gates[0], PAIR[1], pair_pad_near, pair_bottom, via=False)
     box(MET1, gates[0] - 0.13, tap_bottom, gates[0] + 0.13, pair_pad_near)
-implants("n", True, -pair_edge, pair_bottom, pair_edge, pair_top)
-for net in ("d1", "d2", "g1", "g2"):
+implants("n", True, -pair_edge, pair_bottom, pair_edge, correction_top)
+# each drain track ends at its last strip, so neither runs under the other side's correction gate
+for net in ("d1", "d2"):
+    track(min(drains[net]), max(drains[net]), pair_y[net])
+for net in ("g1", "g2"):
     track(-pair_main, pair_main, pair_y[net])
 box(NPC, -pair_edge, pair_pad_far - 0.185, pair_edge, pair_pad_near + 0.185)
 
 # tail units, regular vt, kept clear of every lvtn edge
+# each side's tail strips take the even places, so none comes down onto a correction gate pad
 tail_pitch = TAIL[1] + STRIP
-strips, gates = fingers(-4 * tail_pitch, tail_pitch, 8, TAIL[1], TAIL[0], tail_bottom)
-for k, xs in enumerate(strips):
-    if k % 2:
-        wire(xs, tail_track - 0.16, tail_top)
-        via1(xs, tail_track)
-    else:
-        wire(xs, tail_bottom, tap_middle)
-for xg in gates:
-    gate_pad(xg, TAIL[1], tail_pad, tail_bottom)
-implants("n", False, strips[0] - STRIP / 2, tail_bottom, strips[-1] + STRIP / 2, tail_top)
-track(gates[0], gates[-1], tail_pad)
-track(strips[0] - STRIP / 2, strips[-1] + STRIP / 2, tail_track)
-box(NPC, strips[0], tail_pad - 0.185, strips[-1], tail_pad + 0.185)
-labels["tail"] = (strips[1], tail_bottom + 2.0)
-labels["vbn"] = (gates[0], tail_pad)
+axis_pad = TAIL[0] / 2 + 0.3
+tail_first = axis_pad + GAP
+tail_middle = (tail_bottom + tail_top) / 2
+tail_gates = []
+for sign in (1, -1):
+    strips, gates = fingers(sign * tail_first, sign * tail_pitch, 4, TAIL[1], TAIL[0], tail_bottom)
+    for k, xs in enumerate(strips):
+        if k % 2:
+            wire(xs, tail_bottom, tap_middle)
+        else:
+            wire(xs, tail_track - 0.16, tail_top)
+            via1(xs, tail_track)
+    for xg in gates:
+        gate_pad(xg, TAIL[1], tail_pad, tail_bottom)
+    tail_gates += gates
+tail_edge = tail_first + 4 * tail_pitch + STRIP / 2
+
+# ninth unit turned across the axis, its gate contacted at both ends
+axis_left, axis_right = -TAIL[0] / 2, TAIL[0] / 2
+axis_bottom = tail_middle - TAIL[1] / 2 - STRIP
+axis_top = tail_middle + TAIL[1] / 2 + STRIP
+box(DIFF, axis_left, axis_bottom, axis_right, axis_top)
+box(POLY, -axis_pad - 0.165, tail_middle - TAIL[1] / 2, axis_pad + 0.165, tail_middle + TAIL[1] / 2)
+contacts_across(axis_left, axis_right, axis_bottom + STRIP / 2)
+contacts_across(axis_left, axis_right, axis_top - STRIP / 2)
+wire(0, tail_track - 0.16, axis_bottom + STRIP)
+via1(0, tail_track)
+wire(0, axis_top - STRIP, tap_middle)
+for x in (-axis_pad, axis_pad):
+    cuts(LICON, 0.17, 0.17, x - 0.085, tail_middle - 0.425, x + 0.085, tail_middle + 0.425)
+    box(LI, x - 0.085, tail_middle - 0.505, x + 0.085, tail_middle + 0.505)
+    box(MCON, x - 0.085, tail_middle - 0.085, x + 0.085, tail_middle + 0.085)
+    box(MET1, x - 0.13, tail_pad - 0.17, x + 0.13, tail_middle + 0.17)
+    via1(x, tail_pad)
+    box(NPC, x - 0.185, tail_middle - 0.525, x + 0.185, tail_middle + 0.525)
+
+implants("n", False, -tail_edge, tail_bottom, tail_edge, tail_top)
+track(min(tail_gates), max(tail_gates), tail_pad)
+track(-tail_edge, tail_edge, tail_track)
+box(NPC, -tail_edge, tail_pad - 0.185, tail_edge, tail_pad + 0.185)
+labels["tail"] = (tail_first, tail_bottom + 2.0)
+labels["vbn"] = (min(tail_gates), tail_pad)
 
 # loads, two rows on shared gate lines with d1 and d2 fingers in a checkerboard
 # the lower row reaches its tracks by met3 so no asymmetric met2 sits within

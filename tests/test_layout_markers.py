@@ -41,6 +41,6 @@ def test_lvtn_around_every_gate_but_the_tail(layers):
     gates = gdstk.boolean(layers["poly"], layers["diff"], "and")
     regular = [gate for gate in gates if not gdstk.boolean(gate, layers["lvtn"], "and")]
     low = [gate for gate in gates if gate not in regular]
-    assert len(regular) == 8
+    assert len(regular) == 9
     assert not gdstk.boolean(gdstk.offset(regular, 0.36 - 1e-4), layers["lvtn"], "and")
     assert not uncovered(low, 0.18 - 1e-4, layers["lvtn"])
