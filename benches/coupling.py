@@ -6,6 +6,9 @@ from pathlib import Path
 
 CELL = "chop_stage"
 PHASES = ["ph1", "ph1b", "ph2", "ph2b"]
+# the ripple loop holds cp and cn at one reference level while the clock is held, so the pair counts
+# as one line. each gate alone couples more to its own drain, which the pair's mirror image cancels
+LINES = {**{phase: (phase,) for phase in PHASES}, "correction": ("cp", "cn")}
 SIDES = {"g": ("g1", "g2"), "d": ("d1", "d2")}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
@@ -82,25 +85,27 @@ def read_cell(text, cell=CELL):
 
 
 def couplings(nets, capacitance):
-    """Coupling in fF of each phase line to each side, checked for an extracted netlist."""
+    """Coupling in fF of each line to each side, checked for an extracted netlist."""
     if not capacitance:
         raise NetlistError("no capacitor at all: a netlist without layout has no coupling to measure")
-    for name in PHASES + [net for pair in SIDES.values() for net in pair]:
+    members = [member for group in LINES.values() for member in group]
+    for name in members + [net for pair in SIDES.values() for net in pair]:
         if name not in nets:
             raise NetlistError(f"net {name} not found")
+    for member in members:
+        if not any(member in pair for pair in capacitance):
+            raise NetlistError(f"{member} is on no capacitor, so this netlist was not extracted from a layout")
     table = {}
-    for phase in PHASES:
-        if not any(phase in pair for pair in capacitance):
-            raise NetlistError(f"{phase} is on no capacitor, so this netlist was not extracted from a layout")
+    for line, group in LINES.items():
         for pair in SIDES.values():
             for net in pair:
-                table[phase, net] = capacitance.get(frozenset((phase, net)), 0.0) * 1e15
+                table[line, net] = sum(capacitance.get(frozenset((member, net)), 0.0) for member in group) * 1e15
     return table
 
 
 def worst(table):
     return {
-        side: max(abs(table[phase, first] - table[phase, second]) for phase in PHASES)
+        side: max(abs(table[line, first] - table[line, second]) for line in LINES)
         for side, (first, second) in SIDES.items()
     }
 
@@ -116,8 +121,8 @@ def main(argv):
     except NetlistError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1
-    for (phase, net), value in table.items():
-        print(f"{phase}_{net}_ff = {value:.4f}")
+    for (line, net), value in table.items():
+        print(f"{line}_{net}_ff = {value:.4f}")
     for side, value in worst(table).items():
         print(f"coupling_{side}_ff = {value:.4f}")
     return 0
