@@ -30,6 +30,11 @@ run: gds
 crossings: gds
 	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/crossings.py
 
+# output ripple at tt with the loop disabled and enabled, 20 mismatch samples each, outside check
+.PHONY: ripple-modes
+ripple-modes: gds
+	$(SIGNOFF) sim tools/ripple_modes.toml offset -j 4 --out build/ripple-modes
+
 # model parameters of the first fixed-seed mismatch sample at tt, measured by the model bench
 .PHONY: model-params
 model-params: gds

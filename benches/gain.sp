@@ -23,7 +23,7 @@ xdut inp ref out clk rrl vdd 0 chopamp
 cl out 0 10p
 
 * each level settles for 80 us, then ten chop periods are averaged
-.tran 10n 240u 0 20n
+.tran 10n 240u 0 80n
 * klu: a quarter less time than the default solver on these transients
 .option klu
 

@@ -3,8 +3,10 @@ Design review
 
 This table holds the ten findings of the plan's design review, two cases from
 a second reading of the plan (clock duty cycle and input common mode), one
-change made during design (the feedback tap's source resistance), and the
-eight findings of a review of the first landed circuit (rows 14 to 21). Each
+change made during design (the feedback tap's source resistance), the
+eight findings of a review of the first landed circuit (rows 14 to 21), and
+the eleven findings of the reviews of the signed-off design and of the
+ripple-reduction plan (rows 22 to 32). Each
 row gives the failing case, its severity, the fix, and the row or run that now
 covers it. Row names are those of ``signoff/chopamp.toml``, its included
 limits and ``signoff/chop_stage.toml``.
@@ -189,3 +191,87 @@ limits and ``signoff/chop_stage.toml``.
        sees the layout.
      - ``switch_ron`` (vcm 0.72 and 0.90 V, -40 and 85 C, every corner) in
        both configurations
+   * - 22
+     - The model left out the o1 demodulator's charge packet. Its offsets were
+       6.4 and 3.3 uV against the transistors' 13.7 and 10.0 uV on the same
+       samples, and its even harmonics were 8 to 10 dB low.
+     - moderate
+     - The model bench measures a packet at o1 for each phase and the model
+       adds it at each phase's closing edge.
+     - ``model_ripple``, ``model_ripple_rrl`` and the model's tests
+   * - 23
+     - No test caught a swapped sign or a doubling of the charge packets, or
+       an inverted ripple.
+     - moderate
+     - Tests run the model with packets alone against 2 fchop (q_inp rs -
+       q_fb (rf || rg)) with its sign, and a doubled packet and an inverted
+       ripple each fail a test.
+     - ``tests/test_model.py``
+   * - 24
+     - model_ripple passed only because both samples had large offsets; the
+       missing spike gave more than 20 % below about 4 mVpp of ripple.
+     - moderate
+     - The model bench prints the error of the 250 kHz component beside the
+       peak-to-peak error.
+     - the model bench's figures in every sign-off run
+   * - 25
+     - The datasheet listed a minimum ripple of -10.27 mVpp, the mean less
+       3 sigma of a peak-to-peak figure.
+     - minor
+     - A row judged on mean + 3 sigma with one limit gives only that side in
+       the table of characteristics.
+     - ``tests/test_characteristics.py``
+   * - 26
+     - o1_balance read +0.633 mV at fs, 85 C, vcm 0.72 V, and the fs and sf
+       corners were never run.
+     - minor
+     - The crossings add fs at 85 C and sf at -40 C, both at 1.6 V, with the
+       o1 balance at both common modes.
+     - ``doc/crossings.rst``
+   * - 27
+     - Noise and bandwidth at ss and 85 C were tighter than the worst figures
+       reported, because those rows ran only at each corner's own
+       temperature.
+     - minor
+     - Own rows repeat the noise, bandwidth and loop phase margin at -40 and
+       85 C at every corner.
+     - ``noise_temperatures``, ``bandwidth_temperatures``,
+       ``phase_margin_temperatures``
+   * - 28
+     - The README said that a slow supply ramp leaves the filter bypass open.
+     - minor
+     - A 1 ms ramp was simulated at ss, -40 C, and the README now says what it
+       does.
+     - the slow-ramp run in ``doc/runs.rst``
+   * - 29
+     - A per-period loop gain of 0.1 to 0.5 could not give a 15 us time
+       constant, and a continuous gm3 into a MOS or MIM cint spreads 2.6 times
+       over the corners.
+     - serious
+     - gm3 runs from a copy of the bias unit and gm4 from the first stage's
+       tail, so both follow the bias current, and the loop gain measured with
+       0.3 uA of offset current is 0.36 at ss, 0.41 at tt and 0.54 at ff.
+     - ``ripple_settling`` (60 us at ss and ff), the loop-gain runs in
+       ``doc/runs.rst``
+   * - 30
+     - A held or stopped clock with rrl high closes a static integrating loop
+       that freezes the output.
+     - serious
+     - A clock-loss detector resets the integrator about two periods after the
+       last phase edge (5 to 12 us over the corners) and releases it a period
+       and a half after edges return.
+     - ``clock_stop_gain``, and every held-clock bench, which sees the loop in
+       reset
+   * - 31
+     - A model row at rrl low cannot vouch for long records at rrl high.
+     - serious
+     - The model gains the sampled loop, and an own row compares it with the
+       transistors at rrl high on the same two samples.
+     - ``model_ripple_rrl``
+   * - 32
+     - The CI CPU budget of 12,000 s was not shown to hold.
+     - moderate
+     - Every deck runs one ngspice thread, the chopped transients use KLU, and
+       .ci/run prints the user plus system time of ``make check``, which
+       ``doc/runs.rst`` records with the run table.
+     - the CI log and ``doc/runs.rst``

@@ -158,3 +158,59 @@ chopped offset changed from period to period. A testbench that counts the steps
 of each phase found 49 of 200 periods unequal. The model now counts whole steps
 of its clock and requires the chop period to be a whole number of steps, and
 the same testbench finds every period alike.
+
+Ripple-reduction loop stalled by gm3's demodulator
+--------------------------------------------------
+
+The first gm3 was an nmos pair with its pmos mirror on vdd, so the mirror's
+diode side sat about 0.45 V above cp. Each demodulator edge moves a drain node
+between the two, and its charge reached cp with the same sign at every edge,
+about +1.15 mV on 2.5 pF. With 0.3 uA injected at d1 (tt, no mismatch,
+schematic) the ripple fell from 52 to 27.7 mVpp and stopped there. The mirror
+now sits on a follower node one threshold above cp, so its diode side rests
+within a few mV of cp.
+
+gm3's tail out of saturation at ss
+----------------------------------
+
+A pmos gm3 pair with its gates at the reference left its tail 0.1 V at ss,
+-40 C, 1.6 V and vcm 0.90 V. gm3 fell to 0.34 uS against 1.0 uS at tt, and the
+loop gain with it. gm3 is now an nmos pair on a bias copy, which keeps 0.35 V
+across its tail there, and the headroom-critical device is only the follower's
+current source.
+
+Ripple floor that grew with the correction
+------------------------------------------
+
+With the follower's gate on cn, the mirror's diode side stayed at cn while cp
+moved by the correction, 45 mV for 0.3 uA at d1. The output conductance of
+gm3's devices then gave a current into cp of one sign, and the ripple settled
+at 4.9 mVpp with 0.3 uA injected against 2.1 mVpp with none (tt, no mismatch,
+schematic). The follower's gate moved to cp, so the mirror follows cp wherever
+the loop puts it. The same two runs now settle at 1.4 and 1.0 mVpp.
+
+Follower current against gm3's tail
+-----------------------------------
+
+Widening gm3's tail by half raised the ripple floor at tt without mismatch
+from 1.1 to 3.3 mVpp. The follower then ran at 0.4 times the mirror's current
+density, and the mirror's diode side sat 32 mV from cp. The follower's current
+source is now fed from two copies of gm3's own tail, so the two densities stay
+equal at every corner.
+
+Loop too slow at ss with a narrow correction pair
+-------------------------------------------------
+
+With correction fingers of w 2.4 um the pair took about 0.64 uA of the tail at
+ss, -40 C. A 0.3 uA offset current then needed 85 mV between cp and cn, where
+the pair's gain had fallen to a fifth, and the ripple was still falling at
+110 us, from 5.1 mVpp at 49 us to 2.1 mVpp. Fingers of w 4 um bring the same
+case to 1.8 mVpp by 49 us at ss and to 1.4 mVpp by 25 us at ff, and the
+correction range grows to about 1.6 uA at tt.
+
+Deck parameter named after the loop's cell
+-------------------------------------------
+
+Every held-clock deck stopped with "Undefined parameter [rrl]" once the decks
+took a parameter rrl for the loop's enable, the same name as the subcircuit.
+The parameter is named loop.

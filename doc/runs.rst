@@ -2,11 +2,15 @@ Sign-off runs
 =============
 
 Every row of ``signoff/chopamp.toml`` simulates chop_stage from its extracted
-layout (capacitance only) and the other cells from their schematics. One
-offset run (ss, 1.6 V, 85 C, one mismatch sample, 120 us chopped record)
-takes 22 s with ngspice's default reltol and 46 s at the offset bench's
-reltol of 1e-4, alone on one core (recorded below). The table counts the runs of one
-``signoff run signoff/chopamp.toml``.
+layout (capacitance only) and the other cells from their schematics. Every
+deck runs ngspice on one thread (``set num_threads=1`` opens each .control
+section), and the chopped transients use the KLU solver and a step limit of
+80 ns. One offset run with the ripple-reduction loop enabled (ss, 1.6 V,
+-40 C, one mismatch sample, 120 us chopped record, extracted chop_stage)
+took 27.7 s of CPU with the default step limit of 20 ns and 22.0 s with
+80 ns, on a machine busy with seven other runs, and the schematic of the same
+point took 31.2 s with the default solver and 24.2 s with KLU (recorded
+below). The table counts the runs of one ``signoff run signoff/chopamp.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +27,18 @@ reltol of 1e-4, alone on one core (recorded below). The table counts the runs of
    * - offset_duty
      - offset
      - 2 duty ends x 80 = 160
-   * - ripple
+   * - ripple, residual_ripple
      - offset
-     - 20
+     - 20, shared
+   * - offset_rrl_low
+     - offset
+     - 20 (ss, 1.6 V, -40 C, loop disabled)
+   * - ripple_settling
+     - offset
+     - 2 corners x 5 samples = 10
+   * - o1_balance_chopped
+     - offset
+     - 2 corners x 2 temperatures x 2 common modes = 8, no mismatch
    * - offset_frozen, o1_balance
      - frozen
      - 80 with mismatch, 8 without
@@ -38,9 +51,12 @@ reltol of 1e-4, alone on one core (recorded below). The table counts the runs of
    * - supply_current
      - power
      - 1
-   * - bandwidth, phase margins, noise
+   * - bandwidth, phase margins, noise, and their rows at -40 and 85 C
      - ac, loop, noise
-     - 3 each
+     - 9 each
+   * - clock_stop_gain
+     - clockstop
+     - 3
    * - startup and its fault
      - startup
      - 3 + 3
@@ -53,21 +69,17 @@ reltol of 1e-4, alone on one core (recorded below). The table counts the runs of
    * - clock rows
      - clock
      - 3
-   * - model_ripple
+   * - model_ripple, model_ripple_rrl
      - model (one ngspice run and one model run a sample)
-     - 2 samples at tt = 2
+     - 2 samples at tt, each with the loop disabled and enabled = 4
    * - bias fault against bandwidth
      - ac
      - 3
+   * - crossed correction pair against ripple_settling
+     - offset
+     - 10
 
-The 340 offset runs carry most of the CPU time. One model run takes about
-35 s (30 s of ngspice, of which 23 s is the chopped transient, and 4 s of the
-model in Icarus Verilog). The whole ``make check``, with the model bench and both
-configurations, took 1157 s in ``.ci/run`` on a clean clone on 2026-12-25.
-
-``signoff run signoff/chop_stage.toml`` takes about 10 s: Magic and KLayout DRC,
-LVS, extraction, six switch runs, the coupling bench and the planted layout
-fault.
+The 388 offset runs carry most of the CPU time.
 
 Recorded runs
 -------------
@@ -75,10 +87,10 @@ Recorded runs
 Settling of the offset record
    The offset bench was run over its locked row (tt and ss, 1.6 V, -40 and
    85 C, 20 samples) with ``signoff sim`` on the library and extracted
-   chop_stage of ``signoff/chopamp.toml``. The run decks of the worst sample
-   at each ss point were then run again in ngspice with the stop time moved
-   from 120 to 200 us. The means over the ten periods ending at 120 and at
-   200 us agree within 1 uV:
+   chop_stage of ``signoff/chopamp.toml``, before the ripple-reduction loop
+   was added. The run decks of the worst sample at each ss point were then
+   run again in ngspice with the stop time moved from 120 to 200 us. The
+   means over the ten periods ending at 120 and at 200 us agree within 1 uV:
 
    .. list-table::
       :header-rows: 1
@@ -134,9 +146,91 @@ Step control of the chopped offset
 
    The offset bench runs at reltol 1e-4.
 
+Solver and step limit with the loop enabled
+   The run decks of sample 1 at ss, 1.6 V, -40 C and at tt, 1.6 V, 85 C
+   (extracted chop_stage, loop enabled, reltol 1e-4, KLU) were run again
+   with other step limits. The offset and ripple do not move:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Step limit
+        - Offset
+        - Ripple
+        - CPU time
+      * - ss, -40 C
+        - 20 ns
+        - -11.3270 uV
+        - 1.7932 mVpp
+        - 27.7 s
+      * - ss, -40 C
+        - 40 ns
+        - -11.3282 uV
+        - 1.7909 mVpp
+        - 23.6 s
+      * - ss, -40 C
+        - 80 ns
+        - -11.3271 uV
+        - 1.7927 mVpp
+        - 22.0 s
+      * - tt, 85 C
+        - 20 ns
+        - -8.5556 uV
+        - 0.7047 mVpp
+        - 26.7 s
+      * - tt, 85 C
+        - 80 ns
+        - -8.5569 uV
+        - 0.7046 mVpp
+        - 21.1 s
+
+   The schematic deck at ss, -40 C without mismatch gave -8.0043 uV in 31.2 s
+   with ngspice's default solver and -7.9865 uV in 24.2 s with KLU.
+
+Loop gain of the ripple-reduction loop
+   A copy of the offset bench with a 0.3 uA current source from d1 to ground,
+   the schematic of every cell and no mismatch, was run at tt, ss and ff. The
+   source is chopped by the demodulator as the pair's offset current is, and
+   gives 57 to 67 mVpp of ripple before the loop releases. The excess of each
+   period's ripple over its final value falls by the ratio below from one
+   period to the next, so the per-period loop gain is one less that ratio:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ratio per period
+        - Loop gain
+        - Final ripple
+        - Within 1 mVpp of final after
+      * - ss, 1.6 V, -40 C
+        - 0.62 to 0.66
+        - 0.36
+        - 2.0 mVpp
+        - 41 us
+      * - tt, 1.8 V, 27 C
+        - 0.57 to 0.60
+        - 0.41
+        - 1.1 mVpp
+        - 37 us
+      * - ff, 1.98 V, 85 C
+        - 0.39 to 0.47
+        - 0.54
+        - 1.3 mVpp
+        - 29 us
+
+Slow supply ramp
+   A copy of the startup bench with a 1 ms ramp to 1.6 V and a 1.2 ms record
+   was run at ss, -40 C, from the schematics of every cell. The bypass gate
+   byp followed the supply to 1.13 V at 0.71 ms, when the bias started, and
+   then fell to ground. The tail and sink currents were within 1 % of their
+   final values (15.3 and 30.5 uA) from 0.96 ms, before the ramp ended.
+
 Source resistance at inp
    ``signoff sim`` of the offset bench at tt and ss, 1.6 V, -40 and 85 C,
-   without mismatch, with ``--at rsource=1000,1500``:
+   without mismatch, with ``--at rsource=1000,1500``, before the
+   ripple-reduction loop was added:
 
    .. list-table::
       :header-rows: 1

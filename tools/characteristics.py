@@ -293,6 +293,9 @@ def build_table(run, config, root=ROOT):
             high = max(entry["value"] for entry in own)
             value, typical_from = typical(row, entries_by_figure, corners["tt"])
             cells = [number(low), number(value) if value is not None else "", number(high)]
+            # a peak-to-peak or one-sided figure has no meaningful bound on its other side
+            if row.get("statistic") == "3sigma" and (row.get("min") is None) != (row.get("max") is None):
+                cells[0 if row.get("min") is None else 2] = ""
             extracted, schematic = bench_netlists(run, bench)
             if extracted - configured[0] or (configured[0] & schematic):
                 raise ValueError(f"row {row['name']}: its runs do not simulate the configured netlists")
@@ -326,7 +329,8 @@ def render(run, command, verdict, lines):
         f"The figures come from ``{command}``, whose verdict was SIGNOFF {verdict}.",
         "Min and max are taken over every corner, point and mismatch sample of a row.",
         "A row judged on mean -/+ 3 sigma gives the lowest mean - 3 sigma and the highest",
-        "mean + 3 sigma over its points. Typical is the value at tt without mismatch, from",
+        "mean + 3 sigma over its points, or only the side that its limit bounds when it has",
+        "one limit. Typical is the value at tt without mismatch, from",
         "the run named under Typical from. A row that has no figure in the run reads not run.",
         "",
         ".. list-table::",

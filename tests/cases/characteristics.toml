@@ -26,3 +26,13 @@ about = "closed-loop gain in every mismatch sample"
 samples = 3
 corners = ["tt"]
 at = {vcm = 0.90}
+
+[[spec]]
+name = "ripple_bound"
+figure = "offset.ripple_mvpp"
+max = 60
+unit = "mVpp"
+about = "output ripple, |mean| + 3 sigma"
+samples = 5
+statistic = "3sigma"
+corners = ["tt"]

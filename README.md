@@ -8,7 +8,9 @@ first stage is chopped at 250 kHz: the input chopper swaps the inputs at the
 gates of an nfet_01v8_lvt pair, and the demodulating chopper swaps the diode
 connection and the output between the pair's two drains, so the offset and
 1/f noise of both the pair and its pfet_01v8_lvt loads are moved to the
-chopping frequency and integrated away by the Miller capacitor.
+chopping frequency and integrated away by the Miller capacitor. A
+ripple-reduction loop, enabled by the rrl port, cancels the triangular ripple
+that the chopped offset leaves at the output.
 
 ```
  bridge --1k-- inp --[input chopper]--[lvt pair]--d1,d2--[demodulator]--+-- g (diode side)
@@ -17,6 +19,9 @@ chopping frequency and integrated away by the Miller capacitor.
   ^                                                                                       |
   +------------------------ fbnet: Rf 99 kOhm (out to fb), Rg 1 kOhm (fb to ref) ---------+
  clk 250 kHz --[clkgen]-- ph1 ph1b ph2 ph2b        [bias] -- vbn (tail, sink)
+
+ out --[rrl: sampler, chopped gm3, integrator]-- cp --> correction pair gm4 at d1, d2 (in chop_stage)
+ rrl port, clock-loss detector --> reset, cp = cn = ref
 ```
 
 In ph1 the input chopper puts inp on the gate of the pair device whose drain
@@ -28,11 +33,32 @@ input common mode (inn), so the sink units run at the tail units' drain
 voltage. The tail and the sink are copies of one bias unit from a constant-gm
 beta multiplier with start-up.
 
+The ripple-reduction loop senses the ripple at the output through two
+correlated-double-sampling capacitors, each released for one phase, so in
+each phase it sees the rise of out since the last phase edge. gm3, chopped
+like the first stage, integrates that rise with alternating sign on cp, so a
+slow slope of the output cancels and gm3's own offset integrates to zero. The
+correction pair gm4 sits in chop_stage beside the input pair and on its tail,
+with its gates on cp and on ref, and adds a differential current at d1 and d2
+before the demodulator. It is chopped exactly as the offset current is and
+cancels it, so the correction shows only as ripple, never at the baseband.
+Because the correction pair shares the tail, the loads carry exactly nine bias
+units in both modes, and stage2's sink carries eighteen. A clock-loss detector
+holds cp = ref when no phase edge has come for about two periods (5 to 12 us
+over the corners), whenever rrl is low, and in every operating point, and
+releases the loop about a period and a half after the clock returns.
+
+| Mode | rrl | Output ripple | Notes |
+|---|---|---|---|
+| chopped | low | gm1 Vos1 / (2 fchop Cc), 30 to 40 mVpp for a 3 sigma offset | the amplifier as signed off before the loop |
+| ripple-reduced | high | about the demodulator's edge spike, 1 to 3 mVpp | settles within about 50 us of the clock's start |
+
 The first stage, chop_stage, is drawn by `layout/chop_stage.py` and every row
 of the amplifier is simulated on its extracted netlist. The input chopper and
 the demodulator are mirror images about the pair's axis, the pair is an
-ABBA/BAAB array with dummies, and the loads are in a checkerboard. The core
-measures 53.7 um by 65.1 um (3,497 um2).
+ABBA/BAAB array with dummies, the correction pair's fingers sit above the
+outer input fingers on either side of the axis, and the loads are in a
+checkerboard. The core measures 53.7 um by 69.4 um (3,727 um2).
 
 ![chop_stage](doc/chop_stage.png)
 
@@ -92,9 +118,10 @@ The IP is `chopamp` in `cells/chopamp.spice`; `amp` is the open-loop core.
 | Port | Direction | Description |
 |---|---|---|
 | inp | input | bridge signal node, through the bridge's source resistance of about 1 kOhm |
-| ref | input | bridge reference node, driven by a buffer; the feedback network returns here |
+| ref | input | bridge reference node, driven by a buffer; the feedback network and the ripple-reduction loop's reference return here |
 | out | output | amplifier output, gain 100 from inp - ref; load up to 10 pF |
 | clk | input | 250 kHz chopping clock, rail to rail; duty cycle 50 +/- 0.3 % (a divide-by-two output, for example). A high clk holds ph1 |
+| rrl | input | high enables the ripple-reduction loop; low, or a clock stopped for about two periods, holds it in reset |
 | vdd | supply | 1.6 to 1.98 V |
 | vss | supply | ground and substrate |
 
@@ -112,16 +139,19 @@ the offset by 2.6 to 6.4 uV at tt and ss, 1.6 V, -40 and 85 C, which is 5 to
 
 The sink-gate filter of stage2 is shorted during power-up by a switch whose
 gate a capacitor lifts with the supply. The start-up figure holds for the
-specification's 10 us supply ramp. A much slower ramp leaves the switch open,
-so the sink then settles with the filter's time constant of about 8 us.
+specification's 10 us supply ramp. A 1 ms ramp to 1.6 V at ss and -40 C also
+lifts the switch's gate with the supply, to 1.13 V, until the bias starts near
+0.7 ms, and the tail and sink currents are within 1 % of their final values at
+0.96 ms, before the ramp ends (schematic run, recorded in `doc/runs.rst`).
 
 | Cell | Ports | Contents |
 |---|---|---|
-| chop_stage | inp inn o1 ph1 ph1b ph2 ph2b vbn vdd vss | input chopper, lvt pair, tail, lvt loads, demodulator (drawn) |
+| chop_stage | inp inn cp cn o1 ph1 ph1b ph2 ph2b vbn vdd vss | input chopper, lvt pair, correction pair, tail, lvt loads, demodulator (drawn) |
 | stage2 | o1 out cm vbn vdd vss | lvt PMOS common source, cascoded NMOS sink, Cc, Rz, sink-gate filter |
 | bias | vbn vdd vss | constant-gm beta multiplier with start-up |
 | clkgen | clk ph1 ph1b ph2 ph2b vdd vss | input buffer, non-overlap latch, drivers |
 | fbnet | out fb ref vss | 200 res_high_po units of 2 kOhm, bodies on vss |
+| rrl | out ph1 ph1b ph2 ph2b rrl cp cn vbn vdd vss | sampler, chopped gm3, integrator, clock-loss detector and reset; cn is the reference (ref) |
 
 ## Commands
 
