@@ -41,7 +41,7 @@ model-params: gds
 RECORDS_PARAMS ?= build/model/params_tt.txt
 RECORDS_TB := build/records/verilator/records_tb
 
-.PHONY: spectrum offset-vs-fchop
+.PHONY: spectrum offset-vs-fchop spectrum-loop ripple-settling
 
 $(RECORDS_TB): model/chopamp.sv model/records_tb.sv
 	mkdir -p build/records
@@ -57,6 +57,15 @@ spectrum: deps $(RECORDS_TB) $(RECORDS_PARAMS)
 offset-vs-fchop: deps $(RECORDS_TB) $(RECORDS_PARAMS)
 	$(PYTHON) tools/records.py offset-vs-fchop --simulator $(RECORDS_TB) --params $(RECORDS_PARAMS) \
 		--dt 0.125e-9 --out build/records/offset_fchop --plot doc/offset_fchop.png
+
+# the same records with the ripple-reduction loop enabled
+spectrum-loop: deps $(RECORDS_TB) $(RECORDS_PARAMS)
+	$(PYTHON) tools/records.py spectrum --simulator $(RECORDS_TB) --params $(RECORDS_PARAMS) --loop 1 \
+		--out build/records/spectrum_loop --plot doc/spectrum_loop.png
+
+ripple-settling: deps $(RECORDS_TB) $(RECORDS_PARAMS)
+	$(PYTHON) tools/records.py ripple-settling --simulator $(RECORDS_TB) --params $(RECORDS_PARAMS) --loop 1 \
+		--out build/records/settling --plot doc/ripple_settling.png
 
 # datasheet curves and electrical characteristics of one signoff run of the amplifier
 # PLOT_OPTIONS can take the loop, ac and startup curves from a signoff sim (--curves, --curves-command)

@@ -3,6 +3,11 @@
 
 The model's parameters are measured on this sample's netlist in one ngspice run, and
 $SIGNOFF_DIR/model_params.txt holds them as plusargs, one "+name=value" a line.
+
+The ripple-reduction loop is enabled when SIGNOFF_LOOP, which signoff sets for a row
+with at = {loop = 1}, is 1, and held in reset when it is 0. Without SIGNOFF_LOOP the
+loop is held in reset (rrl low), as the model_ripple row expects. Any other value
+stops the bench.
 """
 
 import math
@@ -35,6 +40,10 @@ F_LOW = 100.0
 F_MID = 1e6
 F_HIGH = 10e6
 
+# sampler run after the chopped transient, loop enabled: its phases from SAMPLER_FROM to SAMPLER_END
+SAMPLER_END = 28e-6
+SAMPLER_FROM = 12e-6
+
 # edge window: from before the other phase opens to after both inputs have settled
 EDGE_BEFORE = 30e-9
 EDGE_AFTER = 200e-9
@@ -42,7 +51,8 @@ FLANK = 200e-9
 
 MODEL_ORDER = ["fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1", "p1_hz",
                "vos_chop", "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl",
-               "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "dt"]
+               "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2",
+               "loop", "k_s", "gm3", "cint", "gm4", "t_release", "dt"]
 
 # nets of the deck; chop_stage is extracted, so only its labelled nets are probed
 NODES = {
@@ -55,8 +65,11 @@ NODES = {
     "g1": "v(xdut.xamp.xcs.g1)",
     "g2": "v(xdut.xamp.xcs.g2)",
     "irg": "i(vrg)",
+    "cp": "v(xdut.xamp.cp)",
+    "ga": "v(xdut.xamp.xrrl.ga)",
 }
-EXCITATIONS = {"sig": "vsig", "o1": "itest_o1", "out": "itest_out", "fb": "itest_fb", "cx": "itest_cx"}
+EXCITATIONS = {"sig": "vsig", "o1": "itest_o1", "out": "itest_out", "fb": "itest_fb", "cx": "itest_cx",
+               "cp": "itest_cp", "ga": "itest_ga"}
 TRAN = {
     "inp": "v(inp)",
     "sig": "v(sig)",
@@ -66,6 +79,19 @@ TRAN = {
     "irg": "i(vrg)",
     "ph1": "v(xdut.xamp.ph1)",
     "ph2": "v(xdut.xamp.ph2)",
+    "o1": "v(xdut.xamp.o1)",
+    "cx": "v(xdut.xamp.xs2.cx)",
+    "g1": "v(xdut.xamp.xcs.g1)",
+    "g2": "v(xdut.xamp.xcs.g2)",
+    "cp": "v(xdut.xamp.cp)",
+}
+SAMPLER = {
+    "out": "v(out)",
+    "ref": "v(ref)",
+    "ga": "v(xdut.xamp.xrrl.ga)",
+    "ph1": "v(xdut.xamp.ph1)",
+    "ph2": "v(xdut.xamp.ph2)",
+    "rst": "v(xdut.xamp.xrrl.rst)",
 }
 
 
@@ -75,7 +101,7 @@ class BenchError(Exception):
 
 # deck
 
-def deck_text(header, netlist, vdd):
+def deck_text(header, netlist, vdd, loop):
     excite_off = "\n".join(f"alter {source} acmag=0" for source in EXCITATIONS.values())
     lines = [
         "model bench: held-clock points, small signal and chopped transient of one sample",
@@ -99,7 +125,11 @@ def deck_text(header, netlist, vdd):
         "vhold clkheld clksrc dc 0",
         "rclk clkheld clk 1k",
         "",
-        "xdut inp ref out clk vdd 0 chopamp",
+        "* loop enable behind 1 kohm",
+        f"vrrl rrlsrc 0 {{{loop:g}*vdd}}",
+        "rrrl rrlsrc rrl 1k",
+        "",
+        "xdut inp ref out clk rrl vdd 0 chopamp",
         f"cl out 0 {CLOAD:g}",
         "",
         "* test currents, each on in its own ac run",
@@ -107,10 +137,14 @@ def deck_text(header, netlist, vdd):
         "itest_out 0 out dc 0 ac 0",
         "itest_fb 0 xdut.fb dc 0 ac 0",
         "itest_cx 0 xdut.xamp.xs2.cx dc 0 ac 0",
+        "itest_cp 0 xdut.xamp.cp dc 0 ac 0",
+        "itest_ga 0 xdut.xamp.xrrl.ga dc 0 ac 0",
         "",
         ".option reltol=1e-4",
+        ".option klu",
         "",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
@@ -137,6 +171,11 @@ def deck_text(header, netlist, vdd):
         "let vi = v(sig) - v(ref)",
         "wrdata chopped.txt vo vi",
         f"wrdata tran.txt {' '.join(TRAN.values())}",
+        "",
+        "* sampler and release of the loop, enabled whatever the chopped transient had",
+        f"alter vrrl dc={vdd:g}",
+        f"tran 10n {SAMPLER_END * 1e6:g}u 0 20n",
+        f"wrdata sampler.txt {' '.join(SAMPLER.values())}",
         ".endc",
         ".end",
     ]
@@ -269,6 +308,25 @@ def small_signal(ac, phase_sign, rs, rf, rg):
     figures["a2"] = gm6_low.real / yout_low.real
     figures["cl"] = yout_mid.imag / w(F_MID)
 
+    # correction pair: io1 = -gm vd + g4 vcp, from the test current into cp
+    point = at_frequency(ac["cp"], F_LOW)
+    point["vd"] = phase_sign * (point["g2"] - point["g1"])
+    point["ic"] = (point["cx"] - point["out"]) / figures["rz"]
+    correction = (y1_low * point["o1"] + point["ic"] + gm_low * point["vd"]) / (point["cp"] - point["ref"])
+    figures["gm4"] = phase_sign * correction.real
+
+    # gm3 into cp, against the node's own admittance: i_test + g3 v(ga) = y_cp v(cp)
+    def integrator(frequency):
+        points = {name: at_frequency(ac[name], frequency) for name in ("ga", "cp")}
+        rows = [[points[name]["ga"] - points[name]["ref"], -(points[name]["cp"] - points[name]["ref"])]
+                for name in ("ga", "cp")]
+        return solve_pair(rows, [0, -1])
+
+    g3_low, _ = integrator(F_LOW)
+    _, y_cp_mid = integrator(F_MID)
+    figures["gm3"] = phase_sign * g3_low.real
+    figures["cint"] = y_cp_mid.imag / w(F_MID)
+
     # inp behind the source resistance, driven from vsig
     point = at_frequency(ac["sig"], F_HIGH)
     figures["cp"] = ((1 - point["inp"]) / (rs * point["inp"])).imag / w(F_HIGH)
@@ -333,28 +391,140 @@ def integral(time, values, start, end):
     return float(np.sum(np.diff(times) * (points[1:] + points[:-1]) / 2))
 
 
-def edge_charge(time, current, edges, before=EDGE_BEFORE, after=EDGE_AFTER, flank=FLANK):
+def edge_charge(time, current, edges, before=EDGE_BEFORE, after=EDGE_AFTER, flank=FLANK, gap_starts=None):
     """Mean charge per edge: the integral of current over each edge window less its steady part.
 
-    The steady part is the straight line through the mean current of the flanks either side.
+    The steady part is the mean current of the flanks either side. With gap_starts, the
+    moments at which the other phase opened, the steady current is taken to reverse with
+    the phase: the earlier flank's current holds until the gap, the later flank's from the
+    edge, and their mean in the gap.
     """
     if len(edges) == 0:
         raise BenchError("no edge to integrate over")
+    if gap_starts is not None and len(gap_starts) != len(edges):
+        raise BenchError("every edge needs the start of its gap")
     charges = []
-    for edge in edges:
+    for index, edge in enumerate(edges):
         start, end = edge - before, edge + after
         if start - flank < time[0] or end + flank > time[-1]:
             raise BenchError(f"the edge at {edge * 1e6:.6g} us lies too near the end of the record")
         ahead = integral(time, current, start - flank, start) / flank
         behind = integral(time, current, end, end + flank) / flank
-        steady = (ahead + behind) / 2 * (end - start)
+        if gap_starts is None:
+            steady = (ahead + behind) / 2 * (end - start)
+        else:
+            gap = gap_starts[index]
+            if not start < gap <= edge:
+                raise BenchError(f"the gap before the edge at {edge * 1e6:.6g} us does not start inside its window")
+            steady = ahead * (gap - start) + (ahead + behind) / 2 * (edge - gap) + behind * (end - edge)
         charges.append(integral(time, current, start, end) - steady)
     return float(np.mean(charges))
 
 
-def ripple_error(model, transistors):
+def gap_starts(edges, falls):
+    """For each edge, the last fall of the other phase before it."""
+    starts = []
+    for edge in edges:
+        earlier = falls[falls < edge]
+        if not len(earlier):
+            raise BenchError(f"no phase ends before the edge at {edge * 1e6:.6g} us")
+        starts.append(earlier[-1])
+    return np.array(starts)
+
+
+def pole_filter(time, target, tau):
+    """First-order lag of a piecewise-linear target, exact between the record's points."""
+    result = np.empty_like(target)
+    result[0] = target[0]
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        slope = (target[index] - target[index - 1]) / step if step > 0 else 0.0
+        decay = math.exp(-step / tau)
+        result[index] = target[index] - slope * tau + (result[index - 1] - target[index - 1] + slope * tau) * decay
+    return result
+
+
+def o1_current(tran, params):
+    """Current into o1 from the demodulator: c1 dv(o1)/dt + gm1/a1 v(o1) + the current of cc and rz."""
+    o1 = tran["o1"] - tran["o1"].mean()
+    into_cc = (tran["cx"] - tran["out"]) / params["rz"]
+    return np.gradient(params["c1"] * o1, tran["scale"]) + params["gm1"] / params["a1"] * o1 + into_cc
+
+
+def o1_packet(time, current, edges, gaps, params, phase):
+    """Charge into o1 at a phase's edges that the model's own pair current does not carry.
+
+    The model's pair answers the input packets of the same edge with -gm1 (q_inp rs - q_fb (rf || rg))
+    at o1, which is taken out. The rest is the demodulator's charge and the pair's answer to the
+    charge that the input switches leave on the gates themselves.
+    """
+    rn = params["rf"] * params["rg"] / (params["rf"] + params["rg"])
+    answer = -params["gm1"] * (params[f"q_inp_{phase}"] * params["rs"] - params[f"q_fb_{phase}"] * rn)
+    return edge_charge(time, current, edges, gap_starts=gaps) - answer
+
+
+def sampler_figures(sampler, level, start, end):
+    """Attenuation from out to ga while a sample drives gm3, and the loop's release after the first edge.
+
+    The attenuation is the slope of ga against out over the middle of every whole phase in
+    [start, end], where the charge shared as the phase closes has settled.
+    """
+    time = sampler["scale"]
+    first_edge = crossings(time, sampler["ph1"], level, True)
+    releases = crossings(time, sampler["rst"], level, False)
+    if not len(first_edge):
+        raise BenchError("the sampler run holds no ph1 edge")
+    releases = releases[releases > first_edge[0]]
+    if not len(releases):
+        raise BenchError("the loop is not released in the sampler run")
+    release = releases[0] - first_edge[0]
+
+    out = sampler["out"] - sampler["ref"]
+    ga = sampler["ga"] - sampler["ref"]
+    slopes = []
+    for phase in ("ph1", "ph2"):
+        rises = crossings(time, sampler[phase], level, True)
+        falls = crossings(time, sampler[phase], level, False)
+        for rise in rises[(rises >= start) & (rises >= releases[0])]:
+            later = falls[falls > rise]
+            if not len(later) or later[0] > end:
+                continue
+            width = later[0] - rise
+            inside = (time > rise + width / 4) & (time < later[0] - width / 8)
+            if np.count_nonzero(inside) < 10:
+                raise BenchError(f"the phase from {rise * 1e6:.6g} us holds too few points for the sampler")
+            swing = out[inside] - out[inside].mean()
+            if np.ptp(swing) <= 0:
+                raise BenchError(f"out does not move in the phase from {rise * 1e6:.6g} us")
+            slopes.append(float(np.sum(swing * (ga[inside] - ga[inside].mean())) / np.sum(swing ** 2)))
+    if not slopes:
+        raise BenchError("no whole phase of the released loop inside the sampler window")
+    return float(np.mean(slopes)), release
+
+
+def fundamental(time, vo, period, end, count, reference):
+    """Chop-frequency component (V, complex) over count whole periods ending at end.
+
+    Its phase is taken from reference, a moment at which ph1 rises, so that records whose
+    clocks start at different moments compare.
+    """
+    start, end = chopped.window(time, period, end, count)
+    times, points = chopped.clip(time, vo, start, end)
+    products = points * np.exp(-2j * math.pi * (times - reference) / period)
+    area = np.sum(np.diff(times) * (products[1:] + products[:-1]) / 2)
+    return complex(2 * area / (end - start))
+
+
+def phase_difference(model, transistors):
+    """Phase of the model's component less the transistors', in degrees from -180 to 180."""
+    if model == 0 or transistors == 0:
+        raise BenchError("a chop-frequency component of zero has no phase")
+    return math.degrees(np.angle(model / transistors))
+
+
+def ripple_error(model, transistors, what="ripple", unit="mVpp"):
     if not transistors > 0:
-        raise BenchError(f"the transistors' ripple {transistors:g} mVpp is not positive")
+        raise BenchError(f"the transistors' {what} {transistors:g} {unit} is not positive")
     return 100 * abs(model - transistors) / transistors
 
 
@@ -409,7 +579,7 @@ def run_model(directory, params_file, record):
         raise BenchError("the model stopped, see vvp.log")
 
 
-def measure(directory, vdd):
+def measure(directory, vdd, loop):
     op = {phase: read_value(Path(directory, f"op_{phase}.txt"), "vo") for phase in ("ph1", "ph2")}
     ac = {phase: {name: read_table(Path(directory, f"ac_{phase}_{name}.txt"), list(NODES), True)
                   for name in EXCITATIONS} for phase in ("ph1", "ph2")}
@@ -427,7 +597,8 @@ def measure(directory, vdd):
     # both phases carry the same stage, so the model takes their mean
     phases = [small_signal(ac["ph1"], 1, RSOURCE, rf, rg), small_signal(ac["ph2"], -1, RSOURCE, rf, rg)]
     params = {name: (phases[0][name] + phases[1][name]) / 2 for name in phases[0]}
-    params.update(fchop=FCHOP, rs=RSOURCE, rf=rf, rg=rg, vos_chop=vos_chop, vos_fixed=vos_fixed, dt=MODEL_STEP)
+    params.update(fchop=FCHOP, rs=RSOURCE, rf=rf, rg=rg, vos_chop=vos_chop, vos_fixed=vos_fixed, dt=MODEL_STEP,
+                  loop=loop)
 
     tran = read_table(Path(directory, "tran.txt"), list(TRAN), False)
     time = tran["scale"]
@@ -441,9 +612,20 @@ def measure(directory, vdd):
     params["q_fb_ph1"] = edge_charge(time, into_network, rises1)
     params["q_fb_ph2"] = edge_charge(time, into_network, rises2)
 
+    falls1 = crossings(time, tran["ph1"], vdd / 2, False)
+    falls2 = crossings(time, tran["ph2"], vdd / 2, False)
+    into_o1 = o1_current(tran, params)
+    params["q_o1_ph1"] = o1_packet(time, into_o1, rises1, gap_starts(rises1, falls2), params, "ph1")
+    params["q_o1_ph2"] = o1_packet(time, into_o1, rises2, gap_starts(rises2, falls1), params, "ph2")
+
+    sampler = read_table(Path(directory, "sampler.txt"), list(SAMPLER), False)
+    params["k_s"], params["t_release"] = sampler_figures(sampler, vdd / 2, SAMPLER_FROM, SAMPLER_END)
+
     for name, low, high in (("gm1", 1e-6, 1e-2), ("gm6", 1e-6, 1e-1), ("a1", 1, 1e6), ("a2", 1, 1e6),
                             ("cc", 1e-13, 1e-9), ("rz", 1e2, 1e6), ("c1", 1e-15, 1e-9), ("cl", 1e-12, 1e-9),
-                            ("cp", 1e-15, 1e-9), ("cn", 1e-15, 1e-9), ("p1_hz", 1e3, math.inf)):
+                            ("cp", 1e-15, 1e-9), ("cn", 1e-15, 1e-9), ("p1_hz", 1e3, math.inf),
+                            ("cint", 1e-13, 1e-10), ("k_s", 0.05, 1.0), ("t_release", 0.0, SAMPLER_END),
+                            ("gm3", -1e-4, 1e-4), ("gm4", -1e-3, 1e-3)):
         if not low <= params[name] <= high:
             raise BenchError(f"{name} = {params[name]:g} lies outside {low:g} to {high:g}, so a measurement failed")
     return params, gains["ph2"], {"ph1": gains["ph1"], "ph2": gains["ph2"]}
@@ -452,8 +634,13 @@ def measure(directory, vdd):
 def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
     lines = {
         "ripple_err_pct": ripple_error(model_figures["ripple_mvpp"], tran_figures["ripple_mvpp"]),
+        "fundamental_err_pct": ripple_error(model_figures["fundamental_mv"], tran_figures["fundamental_mv"],
+                                            "250 kHz component", "mV"),
+        "fundamental_phase_deg": phase_difference(model_figures["fundamental"], tran_figures["fundamental"]),
         "model_ripple_mvpp": model_figures["ripple_mvpp"],
         "tran_ripple_mvpp": tran_figures["ripple_mvpp"],
+        "model_fundamental_mv": model_figures["fundamental_mv"],
+        "tran_fundamental_mv": tran_figures["fundamental_mv"],
         "model_vos_uv": model_figures["vos_uv"],
         "tran_vos_uv": tran_figures["vos_uv"],
         "closed_loop_gain_ph1": gain_ph1,
@@ -479,8 +666,29 @@ def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
         "q_inp_ph2_fc": params["q_inp_ph2"] * 1e15,
         "q_fb_ph1_fc": params["q_fb_ph1"] * 1e15,
         "q_fb_ph2_fc": params["q_fb_ph2"] * 1e15,
+        "q_o1_ph1_fc": params["q_o1_ph1"] * 1e15,
+        "q_o1_ph2_fc": params["q_o1_ph2"] * 1e15,
+        "loop": params["loop"],
+        "k_s": params["k_s"],
+        "gm3_us": params["gm3"] * 1e6,
+        "cint_pf": params["cint"] * 1e12,
+        "gm4_us": params["gm4"] * 1e6,
+        "t_release_us": params["t_release"] * 1e6,
     }
     return [f"{name} = {value:.6g}" for name, value in lines.items()]
+
+
+def loop_level(text):
+    """Level of rrl from SIGNOFF_LOOP: 0 (held in reset) when it is not set, else 0 or 1."""
+    if text is None or text.strip() == "":
+        return 0
+    try:
+        level = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_LOOP = {text!r} is not 0 or 1") from None
+    if level not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_LOOP = {text!r} is not 0 or 1")
+    return int(level)
 
 
 def main():
@@ -498,9 +706,11 @@ def main():
         (directory / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-        (directory / "model.sp").write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
+        loop = loop_level(os.environ.get("SIGNOFF_LOOP"))
+        (directory / "model.sp").write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                      vdd, loop))
         check_ngspice_log(run(["ngspice", "-b", "model.sp"], "ngspice.log", directory))
-        lines = compare(directory, vdd)
+        lines = compare(directory, vdd, loop)
     except (BenchError, chopped.RecordError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -508,25 +718,39 @@ def main():
     return 0
 
 
-def compare(directory, vdd):
+def compare(directory, vdd, loop):
     directory = Path(directory).resolve()
-    params, gain, gains = measure(directory, vdd)
+    params, gain, gains = measure(directory, vdd, loop)
     (directory / "gain.txt").write_text(f"closed_loop_gain = {gain:.9g}\n")
     write_params(directory / "model_params.txt", params)
 
     run_model(directory, directory / "model_params.txt", directory / "model_record.txt")
 
-    figures = record_figures(directory / "chopped.txt", directory / "model_record.txt", directory / "gain.txt")
+    tran = read_table(directory / "tran.txt", list(TRAN), False)
+    references = {"tran": crossings(tran["scale"], tran["ph1"], vdd / 2, True)[-1],
+                  "model": model_ph1_rise(params)}
+    figures = record_figures(directory / "chopped.txt", directory / "model_record.txt", directory / "gain.txt",
+                             references)
     return figure_lines(params, gains["ph1"], gains["ph2"], figures["tran"], figures["model"])
 
 
-def record_figures(tran_record, model_record, gain_file):
-    """Offset and ripple of both records over the offset bench's window."""
+def model_ph1_rise(params):
+    """First moment at which the model's ph1 is asserted; it rises a whole period later each time."""
+    return round(params["tgap"] / params["dt"]) * params["dt"]
+
+
+def record_figures(tran_record, model_record, gain_file, references):
+    """Offset, ripple and chop-frequency component of both records over the offset bench's window.
+
+    references holds a moment at which ph1 rises in each record, for the component's phase.
+    """
     gain = chopped.read_gain(gain_file)
     figures = {}
     for name, record in (("tran", tran_record), ("model", model_record)):
         time, vo, _ = chopped.read_record(record)
         figures[name] = chopped.offset_figures(time, vo, PERIOD, END, PERIODS, gain)
+        figures[name]["fundamental"] = fundamental(time, vo, PERIOD, END, PERIODS, references[name])
+        figures[name]["fundamental_mv"] = abs(figures[name]["fundamental"]) * 1e3
     return figures
 
 

@@ -2,7 +2,8 @@ Behavioural model
 =================
 
 ``model/chopamp.sv`` holds chopamp_model, a real-number model of the
-closed-loop amplifier about its operating point. Voltages are taken from ref,
+closed-loop amplifier about its operating point, with its ripple-reduction
+loop. Voltages are taken from ref,
 the bridge's common mode. The model advances by a fixed step dt, with forward
 Euler for the amplifier and exact exponential settling over each step for the
 inp and fb nodes. ``model/chopamp_tb.sv`` drives it from a DC bridge signal and
@@ -31,21 +32,33 @@ The chopper sign c is +1 in ph1, -1 in ph2 and 0 in the gaps.
    * - pair gates (vg)
      - vg = c (vp - vn), held in the gaps, with vp and vn the means over the step
    * - pair current (ip)
-     - dip/dt = 2 pi p1_hz (gm1 (vg + vos_chop) - ip)
+     - dip/dt = 2 pi p1_hz (gm1 (vg + vos_chop) - gm4 vcp - ip)
    * - demodulator (io1)
      - io1 = -(c ip + gm1 vos_fixed)
    * - o1 (v1)
-     - c1 dv1/dt = io1 - (gm1/a1) v1 - ic, with ic = (v1 - vcc - vout)/rz
+     - c1 dv1/dt = io1 - (gm1/a1) v1 - ic, with ic = (v1 - vcc - vout)/rz, and steps by q_o1_ph1/c1 or q_o1_ph2/c1 when the phase is asserted
    * - across cc (vcc)
      - cc dvcc/dt = ic
    * - out (vout)
      - cl dvout/dt = -gm6 v1 - (gm6/a2) vout + ic - (vout - vn)/rf
+   * - gm3's gate (vga)
+     - k_s (vout - vout at the end of ph2) in ph1, k_s (vout - vout at the end of ph1) in ph2, held in the gaps
+   * - cp (vcp)
+     - cint dvcp/dt = c gm3 vga, with vcp and vga held at 0 while loop is 0 and until tgap + t_release
 
 The loop settles to vout = G (vsig + vos_chop + vos_fixed) in ph1 and to
 vout = G (vsig - vos_chop + vos_fixed) in ph2, with G = (rf + rg)/rg. Chopping
 removes vos_chop from the mean and leaves the triangular ripple of about
 gm1 vos_chop T/(2 cc) at the output. vg is the difference of the gate driven
 from inp less the gate driven from fb, which is g2 - g1 of chop_stage.
+
+With loop at 1 the ripple-reduction loop integrates the ripple. In ph1 the
+sampler gives gm3 the rise of out since the end of ph2, in ph2 the rise since
+the end of ph1, and gm3's demodulated current moves cp. The correction pair
+takes gm4 vcp from ip, so cp settles where gm4 vcp = gm1 vos_chop and the
+triangle disappears. vcp is cp - cn, and cn is ref. The model's clock never
+stops, so its clock-loss detector is reduced to the release of cp after the
+clock's first edge. With loop at 0 cp stays at cn, as rrl low holds it.
 
 Parameters
 ----------
@@ -114,6 +127,30 @@ ac ratios and from test currents, never from device parameters.
      - charge into fb when the phase is asserted
      - C
      - as for inp, with the current from fb into rf and rg
+   * - q_o1_ph1, q_o1_ph2
+     - charge into o1 when the phase is asserted that the model's pair does not carry
+     - C
+     - current into o1 (c1 dv(o1)/dt, (gm1/a1) v(o1) and the current of rz) integrated over the same window, less a steady current that reverses at the gap (see below), less the pair's answer to the edge's input packets, -gm1 (q_inp rs - q_fb (rf || rg))
+   * - loop
+     - ripple-reduction loop enabled (1) or held in reset (0)
+     - 1
+     - rrl of the bench's chopped transient
+   * - k_s
+     - attenuation of the sampler from out to gm3's gate
+     - 1
+     - slope of v(ga) against v(out) over the middle of each phase, from the fourth of the phase to its last eighth, in a second transient with rrl high, over the phases from 12 to 28 us
+   * - gm3, cint
+     - gm3 into cp, capacitance at cp
+     - S, F
+     - two ac runs (test currents into ga and into cp, both clamped by the reset) solved for gm3 and the cp admittance, gm3 at 100 Hz with the phase's sign, cint at 1 MHz
+   * - gm4
+     - correction pair
+     - S
+     - ac run with the test current into cp: the current into o1 less that of gm1 from the gates, over v(cp) - v(ref) at 100 Hz, with the phase's sign
+   * - t_release
+     - release of cp after the clock's first edge
+     - s
+     - from the first rise of ph1 to the fall of rst at vdd/2 in the second transient
    * - dt
      - model step
      - s
@@ -122,96 +159,145 @@ ac ratios and from test currents, never from device parameters.
 The window from 30 ns before the edge holds the opening of the other phase's
 switches, so each packet is the net charge of one gap.
 
+The current into o1 reverses with the phase, so the flanks' mean would take
+about 170 ns of it for charge. For o1 the earlier flank's current is taken to
+hold until the other phase falls, the later flank's from the edge, and their
+mean in the gap. What is left holds the demodulator's own charge and also the
+pair's answer to the charge that the input switches leave on the gates. That
+part reaches neither rs nor the feedback network, so the input packets do not
+carry it. On tt sample 1 the gates see 42 and -37 V ps of area after the ph1
+and ph2 edges, against 12 V ps that the model's input packets give.
+
 Measurement
 -----------
 
 One ngspice run holds every simulation of a sample, on one chopamp instance,
 so that the sample keeps its mismatch. The deck is the offset bench's, with a
 0 V source in ref, a DC source in series with the clock that holds it high for
-ph1, and test current sources at o1, out, fb and cx that are off except in
-their own ac run. It runs, in order:
+ph1, rrl driven through 1 kOhm, and test current sources at o1, out, fb, cx,
+cp and ga that are off except in their own ac run. rrl is high when
+SIGNOFF_LOOP is 1, which signoff sets for a row with ``at = {loop = 1}``, and
+low when SIGNOFF_LOOP is 0 or not set. Any other value stops the bench. The
+deck runs with KLU and one thread, and it runs, in order:
 
-#. ph1 held: operating point, then five ac runs (vsig and the four test currents) from 10 Hz to 10 MHz
+#. ph1 held: operating point, then seven ac runs (vsig and the six test currents) from 10 Hz to 10 MHz
 #. ph2 held: the same
 #. the chopped transient of the offset bench (tran 10n 120u 0 20n, reltol 1e-4)
+#. rrl high, a second transient of 28 us for the sampler and the release
 
-The small-signal parameters are the mean of the two phases. The model then runs
-over the same 120 us with vin = 0, and both records are reduced by the offset
-functions of benches/chopped.py over the ten periods ending at 120 us, with the
-closed-loop gain of the clock held low, as in the offset bench. The bench
-prints ``ripple_err_pct = 100 |model - transistors| / transistors`` of the
-ripple, both ripples and offsets, and the parameters with their units in their
-names, and it writes the plusargs to model_params.txt in its run folder.
+The held clock leaves the loop in reset, so cp and ga sit at cn through the
+reset switches in the ac runs. The test currents into them see those switches,
+and the two-excitation solution takes them into the node admittance.
+
+The small-signal parameters are the mean of the two phases, with gm3 and gm4
+taken with the sign of their phase. The model then runs over the same 120 us
+with vin = 0 and the loop as in the transient, and both records are reduced by
+the offset functions of benches/chopped.py over the ten periods ending at
+120 us, with the closed-loop gain of the clock held low, as in the offset
+bench. The bench prints ``ripple_err_pct = 100 |model - transistors| /
+transistors`` of the ripple and ``fundamental_err_pct``, the same error of the
+250 kHz component's amplitude over the same window. ``fundamental_phase_deg``
+is the model's component's phase less the transistors', each taken from a
+rising edge of its own ph1, so an inverted ripple reads 180 degrees. It also
+prints both ripples, components and offsets, and the parameters with their
+units in their names, and it writes the plusargs to model_params.txt in its
+run folder.
 ``make model-params`` copies those of the first tt sample to
 build/model/params_tt.txt for the long records.
 
-One bench run takes about 35 s for each sample: 30 s of ngspice (23 s of it the
-chopped transient, alone on one core) and 4 s of the model at 0.5 ns steps,
-with under a second for iverilog.
+A sample at rrl low took about 13 minutes on one core, almost all of it the
+chopped transient (27,654 time points). The second transient, with the loop
+running, takes steps near 1 ns and 28,769 points for its 28 us. The model,
+its compilation and the reduction take 5 s.
 
 Comparison with the transistors
 -------------------------------
 
-The model_ripple row was run with
-``signoff sim signoff/chopamp.toml model --corner tt --out build/model-sim -j 2``
-(``make model-params``), on the model that counts whole steps. The transistor
-figures come from chop_stage's extracted layout with the other cells'
-schematics. The model figures come from the model on the parameters of the
-same sample.
+The figures below were run with
+``signoff sim signoff/chopamp.toml model --corner tt --schematic --samples 2 -j 2``
+for rrl low and with ``--at loop=1`` added for rrl high, while chop_stage's
+layout is redrawn for the correction pair. The transistor figures therefore
+come from the schematics of every cell, chop_stage included, and the model
+figures from the model on the parameters of the same sample and run.
+signoff/chopamp.toml holds the model_ripple row (no ``at``, so rrl low) and no
+row at rrl high, so the rrl-high figures are the bench's printout only.
 
-.. list-table::
+.. list-table:: rrl low
    :header-rows: 1
 
    * - Sample
      - Ripple, model (mVpp)
-     - Ripple, extracted layout (mVpp)
+     - Ripple, schematic (mVpp)
+     - Error (%)
+     - 250 kHz, model (mV)
+     - 250 kHz, schematic (mV)
      - Error (%)
      - Offset, model (uV)
-     - Offset, extracted layout (uV)
-     - gm1 (uS)
+     - Offset, schematic (uV)
      - vos_chop (uV)
    * - tt sample 1
-     - 8.47
-     - 9.27
-     - 8.57
-     - 6.40
-     - 13.67
-     - 163.8
-     - 453.9
+     - 2.00
+     - 2.49
+     - 19.9
+     - 0.7087
+     - 0.7083
+     - 0.06
+     - 18.52
+     - 17.31
+     - -90.6
    * - tt sample 2
-     - 14.73
-     - 15.41
-     - 4.45
-     - 3.28
-     - 10.01
-     - 162.9
-     - 796.3
+     - 10.46
+     - 10.96
+     - 4.56
+     - 4.193
+     - 4.195
+     - 0.04
+     - 13.53
+     - 13.38
+     - -541.9
 
-The bench's transient is the offset bench's on the same sample. On a copy of
-the project, ``signoff sim signoff/chopamp.toml offset --corner tt --samples 2 -j 2``
-gave 9.267 and 15.416 mVpp and 13.70 and 10.02 uV for the ripple row's two
-samples, with the same closed-loop gains, against 9.268 and 15.414 mVpp and
-13.67 and 10.01 uV here.
+Both samples meet the row's 20 %, sample 1 by 0.1 %. The 250 kHz component
+agrees within 0.06 %, and its phase within 0.12 degrees, so the triangle
+itself is modelled. The peak-to-peak error is the spike of about 0.5 mV at
+each closing edge, which the transistors' output carries and the model does
+not, because the model puts each packet in at one step. Sample 1 has the
+smaller vos_chop of the two, and its triangle of 1.7 mVpp is no larger than
+the spike. A sample with a still smaller vos_chop would fail the row on the
+spike alone, although the model's 250 kHz component would agree.
 
-Both samples meet the row's 20 %. The model's ripple is low by 0.7 to 0.8 mVpp
-in both. The transistors' output carries a spike of about 0.4 mV at each
-closing edge, coupled through cc from o1, where the demodulator's own charge
-moves o1 by -0.8 mV at the opening and by up to +2 mV at the closing. The model
-has charge packets at inp and fb only, so the spike is missing from its
-peak-to-peak. The model's offset is not part of the row, and it is 6.7 to 7.3
-uV below the transistors' in the two samples.
+LOOP_HIGH_TEXT
 
-The model figures of this table were made again after the model's clock was
-changed to count whole steps. Against the run before the change, the ripples
-and errors are the same to the digits shown except the error of sample 2
-(4.46 % before), and the model's offset of sample 1 moved from 6.45 to
-6.40 uV. The model's phase lengths at 250 kHz are given in the Model records
-chapter, section Phase lengths.
+Demodulator packet
+------------------
+
+The o1 packet closes the offset gap of the earlier model. On tt sample 1 at rrl
+low the model's offset was 6.65 uV against 17.31 uV of the transistors
+without it. A first definition took from the current into o1 the pair current
+of the measured gates, g2 - g1, and gave q_o1 of 0.19 and 2.65 fC. That moved
+the model's offset the wrong way, because the pair's answer to the charge left
+on the gates was taken out with it, and the model has no other place for that
+charge. The definition above takes out only the pair's answer to the input
+packets, which the model makes itself, and gives -4.10 and -0.89 fC on
+sample 1 and -5.27 and 0.88 fC on sample 2. The model's offsets are then
+within 1.2 and 0.15 uV of the transistors'. The model's own check, with
+packets alone, gives 2 fchop (q_inp rs - q_fb (rf || rg)) - fchop (q_o1_ph1 +
+q_o1_ph2)/gm1 within 3 %.
+
+Earlier comparison
+------------------
+
+Before the ripple-reduction loop and the o1 packet, the row was run with
+``signoff sim signoff/chopamp.toml model --corner tt --out build/model-sim -j 2``
+on chop_stage's extracted layout. The model gave 8.47 and 14.73 mVpp against
+9.27 and 15.41 mVpp (errors 8.57 and 4.45 %), and offsets of 6.40 and 3.28 uV
+against 13.67 and 10.01 uV, with vos_chop of 453.9 and 796.3 uV. Those
+samples passed because their triangles were four to eight times the spike.
 
 Planted fault
 -------------
 
-tests/faults/bias_wide_drain.patch puts the drain of xwide4, the fourth unit of
+The runs of this section were made before the ripple-reduction loop was
+added. tests/faults/bias_wide_drain.patch puts the drain of xwide4, the fourth unit of
 the bias multiplier, on vbn in place of vp. The runs below were made on a copy
 of the project with ``make gds`` and the patch applied by ``patch -p1``.
 Bandwidths come from ``signoff sim signoff/chopamp.toml ac -j 2``, the model

@@ -176,9 +176,13 @@ Offset against chop frequency
 -----------------------------
 
 ``make offset-vs-fchop`` runs the model at 25, 50, 100, 250, 500 and 1000 kHz,
-once with the measured charge packets and once with all four set to zero, all
-other parameters as in the file except the model step, which is 0.125 ns in
-place of the file's 0.5 ns (see Phase lengths). Each run settles for 1 ms and averages the
+once with the measured charge packets and once with all of them set to zero,
+all other parameters as in the file except the model step, which is 0.125 ns
+in place of the file's 0.5 ns (see Phase lengths), and the duty. The gap and
+the skew between the phases, ph1 less ph2, come from the clock generator's
+delays and do not scale with the period, so the sweep keeps both in time. At
+each chop frequency the duty is 0.5 + (duty - 0.5) f/f0, with duty and f0 the
+file's. Each run settles for 1 ms and averages the
 output over the next 0.8 ms (20 to 800 whole periods). The 1 mV step follows 10
 us later, and the gain is the change of the mean over another 0.8 ms window,
 which starts 0.6 ms after the step. The ripple is the mean peak-to-peak over
@@ -252,6 +256,23 @@ bounds the ripple to 2 G vos_chop = 89 mVpp. Without packets the offset is
 vos_fixed (1.03 uV) plus the share of vos_chop that the duty error leaves,
 0.11 to 0.12 uV (see the table under Phase lengths), and it rises to 1.28 uV at
 1 MHz.
+
+The table and the figure above were made before the sweep kept the skew in
+time, with the duty of the file at every chop frequency, and on the parameter
+file of the model without its o1 packets. They have not been made again. The
+duty error then scaled the skew with the period, from 10.75 ns at 25 kHz to
+0.25 ns at 1 MHz (see Phase lengths), while the clock generator gives about
+1 ns at every frequency. The duty share of vos_chop, 0.11 to 0.12 uV in that
+table, is the part that the change moves.
+
+The sweep changes the chop frequency alone. The model leaves out everything
+that the transistors would change with it: the packets are the charges
+measured at 250 kHz, and the transistors' packets, gap and switch settling
+are not measured at any other frequency. The model has no noise, no 1/f
+corner and no input current other than the packets, and its small-signal
+parameters are those of one operating point. The curve is therefore the
+injection offset that the 250 kHz packets would give, not a measured offset
+of the amplifier, and its caption in the datasheet says so.
 
 The run at 1 MHz with packets at half the model step (0.0625 ns) gave 24.04 uV,
 0.0078 uV above the 24.03 uV at 0.125 ns, within the 0.2 uV bound. The other
@@ -372,6 +393,19 @@ The model now counts whole steps, as described under Phase lengths. The same
 testbench, compiled by Icarus Verilog with the trial values at 1 MHz and 1 ns
 as in test_model_phases_hold_equal_steps, finds 1000 steps a period, ph1 and
 ph2 at 494 steps in every one of the 200 periods and no period unequal.
+
+Records with the loop enabled
+-----------------------------
+
+``make spectrum-loop`` runs the spectrum target with the ripple-reduction loop
+enabled (``--loop 1``) and draws doc/spectrum_loop.png. ``make
+ripple-settling`` runs the model with the loop enabled from the clock's start
+for 400 us, and gives the peak-to-peak of every period, the final ripple (mean
+of the last ten periods) and the settling time into 0.1 mVpp of it, with
+doc/ripple_settling.png. Both read the same parameter file as the other
+records.
+
+LOOP_RECORDS_TEXT
 
 Not run
 -------

@@ -22,8 +22,11 @@ module chopamp_model (
   // miller integrator and second stage
   real c1, cc, rz, gm6, a2, cl;
 
-  // charge packet at each input when a phase's switches close
-  real q_inp_ph1, q_inp_ph2, q_fb_ph1, q_fb_ph2;
+  // charge packet at each input and at o1 when a phase's switches close
+  real q_inp_ph1, q_inp_ph2, q_fb_ph1, q_fb_ph2, q_o1_ph1, q_o1_ph2;
+
+  // ripple-reduction loop: enable, sampler attenuation, gm3, integrator, correction pair, release
+  real loop, k_s, gm3, cint, gm4, t_release;
 
   // integration step
   real dt;
@@ -37,6 +40,11 @@ module chopamp_model (
   real vcc;             // across cc
   real io1, ic;
   real chop;            // +1 in ph1, -1 in ph2, 0 in the gaps
+  real vcp;             // cp - cn
+  real vga;             // ga - cn
+  real out_held_ph1;    // out when x2 was released, at the end of ph1
+  real out_held_ph2;    // out when x1 was released, at the end of ph2
+  logic reset;
 
   function automatic real required(input string name);
     real value;
@@ -69,12 +77,24 @@ module chopamp_model (
     q_inp_ph2 = required("q_inp_ph2");
     q_fb_ph1  = required("q_fb_ph1");
     q_fb_ph2  = required("q_fb_ph2");
+    q_o1_ph1  = required("q_o1_ph1");
+    q_o1_ph2  = required("q_o1_ph2");
+    loop      = required("loop");
+    k_s       = required("k_s");
+    gm3       = required("gm3");
+    cint      = required("cint");
+    gm4       = required("gm4");
+    t_release = required("t_release");
     dt        = required("dt");
 
     if (fchop <= 0 || dt <= 0 || dt > 0.01 / fchop)
       $fatal(1, "chopamp_model: the step must be positive and under a hundredth of the chop period");
     if (tgap < 0 || duty * (1.0 / fchop) <= tgap || (1.0 - duty) * (1.0 / fchop) <= tgap)
       $fatal(1, "chopamp_model: the gap does not fit in both phases");
+    if (loop != 0 && loop != 1)
+      $fatal(1, "chopamp_model: +loop= must be 0 or 1");
+    if (cint <= 0)
+      $fatal(1, "chopamp_model: the integrator capacitance must be positive");
 
     // the clock counts whole steps, so every period has phases of the same length
     period_steps = longint'($rtoi(1.0 / (fchop * dt) + 0.5));
@@ -85,6 +105,7 @@ module chopamp_model (
     step = 0;
 
     vp = 0; vn = 0; vg = 0; ip = 0; v1 = 0; vcc = 0; vout = 0;
+    vcp = 0; vga = 0; out_held_ph1 = 0; out_held_ph2 = 0; reset = 1;
     ph1 = 0; ph2 = 0; chop = 0;
   end
 
@@ -113,15 +134,31 @@ module chopamp_model (
     ph2 = (phase_step >= ph1_end_steps + gap_steps);
     chop = ph1 ? 1.0 : (ph2 ? -1.0 : 0.0);
 
-    // charge from the input switches as they close
+    // charge from the input switches and the demodulator as they close
     if (ph1 && !ph1_last) begin
       vp += q_inp_ph1 / cp;
       vn += q_fb_ph1 / cn;
+      v1 += q_o1_ph1 / c1;
     end
     if (ph2 && !ph2_last) begin
       vp += q_inp_ph2 / cp;
       vn += q_fb_ph2 / cn;
+      v1 += q_o1_ph2 / c1;
     end
+
+    // sampler: each sample is released at the end of its clamping phase
+    if (!ph2 && ph2_last) out_held_ph2 = vout;
+    if (!ph1 && ph1_last) out_held_ph1 = vout;
+    if (ph1) vga = k_s * (vout - out_held_ph2);
+    else if (ph2) vga = k_s * (vout - out_held_ph1);
+
+    // gm3 demodulated onto cint, held at cn until the loop is enabled and released
+    reset = (loop == 0) || ($realtime * 1e-9 < tgap + t_release);
+    if (reset) begin
+      vcp = 0;
+      vga = 0;
+    end else
+      vcp += dt / cint * chop * gm3 * vga;
 
     // inp behind the bridge, fb behind rf and rg
     rn = rf * rg / (rf + rg);
@@ -134,8 +171,8 @@ module chopamp_model (
     if (chop != 0)
       vg = chop * (vp_mean - vn_mean);
 
-    // pair with its offset, first-stage pole
-    ip += dt * 2.0 * 3.141592653589793 * p1_hz * (gm1 * (vg + vos_chop) - ip);
+    // pair with its offset and the correction pair, first-stage pole
+    ip += dt * 2.0 * 3.141592653589793 * p1_hz * (gm1 * (vg + vos_chop) - gm4 * vcp - ip);
 
     // demodulator, open in the gaps, then the part of the offset that chopping does not reach
     io1 = -(chop * ip + gm1 * vos_fixed);

@@ -16,7 +16,10 @@ PERIOD = 4e-6
 
 # a held-phase small-signal circuit of the model's own form, near the measured tt sample
 CIRCUIT = {"rs": 1e3, "cp": 1.3e-12, "rf": 99e3, "rg": 1.01e3, "cn": 2.2e-12, "gm1": 164e-6, "a1": 189.0,
-           "p1_hz": 6.7e6, "c1": 5.1e-12, "cc": 16.5e-12, "rz": 9e3, "gm6": 231e-6, "a2": 519.0, "cl": 10.3e-12}
+           "p1_hz": 6.7e6, "c1": 5.1e-12, "cc": 16.5e-12, "rz": 9e3, "gm6": 231e-6, "a2": 519.0, "cl": 10.3e-12,
+           "gm3": 1.4e-6, "cint": 3.5e-12, "gm4": 15e-6}
+# the loop's nodes as the held clock leaves them: cp and ga clamped to cn by the reset switches
+CLAMPS = {"r_cp": 2e3, "r_ga": 8e3, "c_ga": 60e-15, "c_sample": 0.6e-12}
 FREQUENCIES = [1e1, 1e2, 1e3, 1e4, 1e5, 1e6, 1e7]
 
 
@@ -31,27 +34,35 @@ def held_phase_ac(circuit, phase_sign):
         gm = c["gm1"] / (1 + s / (2 * math.pi * c["p1_hz"]))
         y1 = c["gm1"] / c["a1"] + s * c["c1"]
         yout = c["gm6"] / c["a2"] + s * c["cl"]
-        # unknowns inp, fb, o1, cx, out
+        y_cp = 1 / CLAMPS["r_cp"] + s * c["cint"]
+        y_ga = 1 / CLAMPS["r_ga"] + s * CLAMPS["c_ga"]
+        cs = s * CLAMPS["c_sample"]
+        g3, g4 = phase_sign * c["gm3"], phase_sign * c["gm4"]
+        # unknowns inp, fb, o1, cx, out, cp, ga
         matrix = np.array([
-            [1 / c["rs"] + s * c["cp"], 0, 0, 0, 0],
-            [0, 1 / c["rg"] + 1 / c["rf"] + s * c["cn"], 0, 0, -1 / c["rf"]],
-            [-gm, gm, -(y1 + s * c["cc"]), s * c["cc"], 0],
-            [0, 0, -s * c["cc"], s * c["cc"] + 1 / c["rz"], -1 / c["rz"]],
-            [0, 1 / c["rf"], -c["gm6"], 1 / c["rz"], -(yout + 1 / c["rz"] + 1 / c["rf"])],
+            [1 / c["rs"] + s * c["cp"], 0, 0, 0, 0, 0, 0],
+            [0, 1 / c["rg"] + 1 / c["rf"] + s * c["cn"], 0, 0, -1 / c["rf"], 0, 0],
+            [-gm, gm, -(y1 + s * c["cc"]), s * c["cc"], 0, g4, 0],
+            [0, 0, -s * c["cc"], s * c["cc"] + 1 / c["rz"], -1 / c["rz"], 0, 0],
+            [0, 1 / c["rf"], -c["gm6"], 1 / c["rz"], -(yout + 1 / c["rz"] + 1 / c["rf"] + cs), 0, cs],
+            [0, 0, 0, 0, 0, -y_cp, g3],
+            [0, 0, 0, 0, cs, 0, -(y_ga + cs)],
         ])
         drives = {
-            "sig": [1 / c["rs"], 0, 0, 0, 0],
-            "o1": [0, 0, -1, 0, 0],
-            "out": [0, 0, 0, 0, -1],
-            "fb": [0, 1, 0, 0, 0],
-            "cx": [0, 0, 0, 1, 0],
+            "sig": [1 / c["rs"], 0, 0, 0, 0, 0, 0],
+            "o1": [0, 0, -1, 0, 0, 0, 0],
+            "out": [0, 0, 0, 0, -1, 0, 0],
+            "fb": [0, 1, 0, 0, 0, 0, 0],
+            "cx": [0, 0, 0, 1, 0, 0, 0],
+            "cp": [0, 0, 0, 0, 0, -1, 0],
+            "ga": [0, 0, 0, 0, 0, 0, -1],
         }
         for name, drive in drives.items():
-            inp, fb, o1, cx, out = np.linalg.solve(matrix, np.array(drive, dtype=complex))
+            inp, fb, o1, cx, out, cp, ga = np.linalg.solve(matrix, np.array(drive, dtype=complex))
             # ph1 puts inp on g2, ph2 on g1
             g2, g1 = (inp, fb) if phase_sign > 0 else (fb, inp)
             values = {"scale": frequency, "inp": inp, "fb": fb, "out": out, "ref": 0j, "o1": o1, "cx": cx,
-                      "g1": g1, "g2": g2, "irg": -fb / c["rg"]}
+                      "g1": g1, "g2": g2, "irg": -fb / c["rg"], "cp": cp, "ga": ga}
             for key, value in values.items():
                 tables[name][key].append(value)
     return {name: {key: np.array(values) for key, values in table.items()} for name, table in tables.items()}
@@ -218,11 +229,48 @@ def test_record_figures_of_both_records(tmp_path):
     write_record_gain.write_text("closed_loop_gain = 100\n")
     triangle_record(tmp_path / "tran.txt", 9e-3, offset=1.2e-3)
     triangle_record(tmp_path / "model.txt", 8e-3, offset=0.6e-3)
-    figures = model.record_figures(tmp_path / "tran.txt", tmp_path / "model.txt", write_record_gain)
+    figures = model.record_figures(tmp_path / "tran.txt", tmp_path / "model.txt", write_record_gain,
+                                   {"tran": 0.0, "model": 0.0})
     assert figures["tran"]["ripple_mvpp"] == pytest.approx(9.0, rel=1e-6)
     assert figures["model"]["ripple_mvpp"] == pytest.approx(8.0, rel=1e-6)
     assert figures["tran"]["vos_uv"] == pytest.approx(12.0, rel=1e-6)
     assert figures["model"]["vos_uv"] == pytest.approx(6.0, rel=1e-6)
+
+
+REFERENCES = {"tran": 0.0, "model": 0.0}
+
+
+def test_chop_component_of_a_triangle_and_of_its_inverse(tmp_path):
+    gain = tmp_path / "gain.txt"
+    gain.write_text("closed_loop_gain = 100\n")
+    triangle_record(tmp_path / "tran.txt", 9e-3, offset=1.2e-3)
+    triangle_record(tmp_path / "model.txt", -9e-3, offset=1.2e-3)
+    figures = model.record_figures(tmp_path / "tran.txt", tmp_path / "model.txt", gain, REFERENCES)
+    # a triangle's fundamental is 4/pi^2 of its peak-to-peak
+    assert figures["tran"]["fundamental_mv"] == pytest.approx(4 / math.pi ** 2 * 9.0, rel=1e-4)
+    assert figures["model"]["fundamental_mv"] == pytest.approx(figures["tran"]["fundamental_mv"], rel=1e-9)
+    # the inverted ripple keeps its peak-to-peak and amplitude, and only its phase tells it apart
+    assert model.ripple_error(figures["model"]["ripple_mvpp"], figures["tran"]["ripple_mvpp"]) < 1e-6
+    assert abs(model.phase_difference(figures["model"]["fundamental"], figures["tran"]["fundamental"])) \
+        == pytest.approx(180, abs=0.01)
+
+
+def test_chop_component_phase_follows_the_reference(tmp_path):
+    gain = tmp_path / "gain.txt"
+    gain.write_text("closed_loop_gain = 100\n")
+    triangle_record(tmp_path / "tran.txt", 9e-3)
+    triangle_record(tmp_path / "model.txt", 4.5e-3)
+    # a record whose clock starts a quarter period later has its ph1 edges there
+    figures = model.record_figures(tmp_path / "tran.txt", tmp_path / "model.txt", gain,
+                                   {"tran": 0.0, "model": PERIOD / 4})
+    assert model.phase_difference(figures["model"]["fundamental"], figures["tran"]["fundamental"]) \
+        == pytest.approx(90, abs=0.01)
+    assert model.ripple_error(figures["model"]["fundamental_mv"], figures["tran"]["fundamental_mv"]) \
+        == pytest.approx(50, rel=1e-6)
+    assert model.ripple_error(figures["tran"]["fundamental_mv"], figures["model"]["fundamental_mv"]) \
+        == pytest.approx(100, rel=1e-6)
+    with pytest.raises(model.BenchError):
+        model.phase_difference(0j, figures["tran"]["fundamental"])
 
 
 def test_garbled_or_missing_model_record_fails(tmp_path):
@@ -230,9 +278,9 @@ def test_garbled_or_missing_model_record_fails(tmp_path):
     gain.write_text("closed_loop_gain = 100\n")
     triangle_record(tmp_path / "tran.txt", 9e-3)
     with pytest.raises(chopped.RecordError):
-        model.record_figures(tmp_path / "tran.txt", CASES / "model_record_garbled.txt", gain)
+        model.record_figures(tmp_path / "tran.txt", CASES / "model_record_garbled.txt", gain, REFERENCES)
     with pytest.raises(chopped.RecordError):
-        model.record_figures(tmp_path / "tran.txt", tmp_path / "absent.txt", gain)
+        model.record_figures(tmp_path / "tran.txt", tmp_path / "absent.txt", gain, REFERENCES)
 
 
 def test_short_model_record_fails(tmp_path):
@@ -242,7 +290,7 @@ def test_short_model_record_fails(tmp_path):
     time = np.linspace(0, 100e-6, 5001)
     write_record(tmp_path / "model.txt", time, np.zeros_like(time))
     with pytest.raises(chopped.RecordError):
-        model.record_figures(tmp_path / "tran.txt", tmp_path / "model.txt", gain)
+        model.record_figures(tmp_path / "tran.txt", tmp_path / "model.txt", gain, REFERENCES)
 
 
 # ngspice output
@@ -290,3 +338,184 @@ def test_params_file_fails_on_a_missing_or_infinite_parameter(tmp_path):
     params["q_fb_ph2"] = math.inf
     with pytest.raises(model.BenchError):
         model.write_params(tmp_path / "params.txt", params)
+
+
+# demodulator packet
+
+def chopped_steady(time, edges, falls, level):
+    """A current of +level from each ph1 edge and -level from each ph2 edge, zero in the gaps."""
+    current = np.zeros_like(time)
+    moments = sorted([(edge, 1) for edge in edges[0]] + [(edge, -1) for edge in edges[1]]
+                     + [(fall, 0) for fall in falls])
+    for moment, sign in moments:
+        current[time >= moment] = sign * level
+    return current
+
+
+def chopped_clock(period=PERIOD, gap=6e-9, first=1e-6, periods=30):
+    rises1 = first + period * np.arange(periods)
+    rises2 = rises1 + period / 2
+    falls = np.sort(np.concatenate((rises1 - gap, rises2 - gap)))
+    return rises1, rises2, falls[falls > 0]
+
+
+def test_edge_charge_across_a_reversing_steady_current():
+    rises1, rises2, falls = chopped_clock()
+    time = np.arange(0, 120e-6, 0.5e-9)
+    current = chopped_steady(time, (rises1, rises2), falls, 74e-9)
+    for edge, area in [(edge, 2.4e-15) for edge in rises1] + [(edge, -0.8e-15) for edge in rises2]:
+        phase = (time - edge) / 20e-9
+        inside = (phase >= 0) & (phase <= 1)
+        current[inside] += 2 * area / 20e-9 * (1 - np.abs(2 * phase[inside] - 1))
+    edges1, edges2 = rises1[(rises1 > 80e-6) & (rises1 < 119e-6)], rises2[(rises2 > 80e-6) & (rises2 < 119e-6)]
+    gaps1, gaps2 = model.gap_starts(edges1, falls), model.gap_starts(edges2, falls)
+    assert model.edge_charge(time, current, edges1, gap_starts=gaps1) == pytest.approx(2.4e-15, rel=2e-3)
+    assert model.edge_charge(time, current, edges2, gap_starts=gaps2) == pytest.approx(-0.8e-15, rel=5e-3)
+    # the flanks' mean alone takes 170 ns of the reversed current for charge
+    assert abs(model.edge_charge(time, current, edges1) - 2.4e-15) > 5e-15
+
+
+def test_gap_start_is_the_last_fall_before_each_edge():
+    assert list(model.gap_starts(np.array([10.0, 20.0]), np.array([1.0, 9.5, 12.0, 19.0]))) == [9.5, 19.0]
+    with pytest.raises(model.BenchError):
+        model.gap_starts(np.array([0.5]), np.array([1.0]))
+
+
+def test_edge_charge_fails_on_a_gap_outside_its_window():
+    rises1, rises2, falls = chopped_clock()
+    time = np.arange(0, 120e-6, 0.5e-9)
+    current = np.zeros_like(time)
+    edges = rises1[(rises1 > 80e-6) & (rises1 < 119e-6)]
+    with pytest.raises(model.BenchError):
+        model.edge_charge(time, current, edges, gap_starts=edges - 100e-9)
+    with pytest.raises(model.BenchError):
+        model.edge_charge(time, current, edges, gap_starts=edges[:-1])
+
+
+def test_pole_filter_of_a_step_and_a_ramp():
+    time = np.concatenate((np.linspace(0, 1e-6, 7), np.linspace(1.1e-6, 3e-6, 300)))
+    tau = 24e-9
+    step = model.pole_filter(time, np.where(time >= 1.1e-6, 1.0, 0.0), tau)
+    later = time >= 1.1e-6
+    # a step between two points is taken as a ramp across that interval, then decays exactly
+    expected = 1 - np.exp(-(time[later] - 1.1e-6) / tau) * tau / 0.1e-6 * (1 - np.exp(-0.1e-6 / tau))
+    assert step[later] == pytest.approx(expected, abs=1e-9)
+    ramp = model.pole_filter(time, 2e6 * time, tau)
+    assert ramp[-1] == pytest.approx(2e6 * (time[-1] - tau), rel=1e-6)
+
+
+DEMODULATOR = {"c1": 5e-12, "gm1": 164e-6, "a1": 1e12, "rz": 9e3, "rs": 1e3, "rf": 99e3, "rg": 1e3,
+               "q_inp_ph1": 5.5e-15, "q_inp_ph2": 6.7e-15, "q_fb_ph1": -6.9e-15, "q_fb_ph2": -5.2e-15}
+
+
+def pair_answer(params, phase):
+    rn = params["rf"] * params["rg"] / (params["rf"] + params["rg"])
+    return -params["gm1"] * (params[f"q_inp_{phase}"] * params["rs"] - params[f"q_fb_{phase}"] * rn)
+
+
+def o1_record(params, packets):
+    """o1 of a chopped steady current with each edge's packet and the pair's answer to the input packets."""
+    rises1, rises2, falls = chopped_clock()
+    time = np.arange(0, 120e-6, 0.5e-9)
+    current = chopped_steady(time, (rises1, rises2), falls, 74e-9)
+    for edges, phase, packet in ((rises1, "ph1", packets[0]), (rises2, "ph2", packets[1])):
+        area = packet + pair_answer(params, phase)
+        for edge in edges:
+            shape = (time - edge) / 20e-9
+            inside = (shape >= 0) & (shape <= 1)
+            current[inside] += 2 * area / 20e-9 * (1 - np.abs(2 * shape[inside] - 1))
+    # a1 so large that o1's own conductance drops out, and no current in cc
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    tran = {"scale": time, "o1": charge / params["c1"], "out": np.zeros_like(time), "cx": np.zeros_like(time)}
+    return tran, rises1, rises2, falls
+
+
+def window_edges(edges):
+    return edges[(edges > 80e-6) & (edges < 119e-6)]
+
+
+@pytest.mark.parametrize("packets", [(-4.1e-15, 0.9e-15), (0.9e-15, -4.1e-15)])
+def test_o1_packet_of_each_phase(packets):
+    tran, rises1, rises2, falls = o1_record(DEMODULATOR, packets)
+    current = model.o1_current(tran, DEMODULATOR)
+    edges1, edges2 = window_edges(rises1), window_edges(rises2)
+    first = model.o1_packet(tran["scale"], current, edges1, model.gap_starts(edges1, falls), DEMODULATOR, "ph1")
+    second = model.o1_packet(tran["scale"], current, edges2, model.gap_starts(edges2, falls), DEMODULATOR, "ph2")
+    # the steady current steps between two points, and the derivative rounds each step by about 0.02 fC
+    assert first == pytest.approx(packets[0], abs=0.06e-15)
+    assert second == pytest.approx(packets[1], abs=0.06e-15)
+
+
+def test_o1_packet_leaves_the_pair_answer_to_the_model():
+    # the answer to 12.3 V ps of input packets at 164 uS is -2.0 fC, which the model makes itself
+    assert pair_answer(DEMODULATOR, "ph1") == pytest.approx(-2.0e-15, rel=0.02)
+    tran, rises1, _, falls = o1_record(DEMODULATOR, (1e-15, 1e-15))
+    edges = window_edges(rises1)
+    gaps = model.gap_starts(edges, falls)
+    current = model.o1_current(tran, DEMODULATOR)
+    assert model.edge_charge(tran["scale"], current, edges, gap_starts=gaps) == pytest.approx(-1.0e-15, abs=0.05e-15)
+    swapped = dict(DEMODULATOR, q_inp_ph1=-DEMODULATOR["q_inp_ph1"], q_fb_ph1=-DEMODULATOR["q_fb_ph1"])
+    assert model.o1_packet(tran["scale"], current, edges, gaps, swapped, "ph1") == pytest.approx(-5.0e-15, rel=0.03)
+
+
+def test_o1_current_counts_cc_and_the_conductance():
+    time = np.linspace(0, 1e-6, 1001)
+    params = {"c1": 5e-12, "gm1": 164e-6, "a1": 164.0, "rz": 10e3}
+    tran = {"scale": time, "o1": 1e-3 * time / 1e-6, "cx": np.full_like(time, 2e-3), "out": np.zeros_like(time)}
+    current = model.o1_current(tran, params)
+    # 5 nA into c1, 1 uS of conductance on o1 about its mean, 200 nA through rz
+    expected = 5e-9 + 1e-6 * (tran["o1"] - tran["o1"].mean()) + 2e-7
+    assert current == pytest.approx(expected, rel=1e-9, abs=1e-15)
+
+
+# sampler and loop level
+
+def sampler_record(attenuation, release, first=1e-6, gap=6e-9, step=1e-9, end=28e-6):
+    """ga following out with the given attenuation from each phase's start, rst falling at first + release."""
+    time = np.arange(0, end, step)
+    ph1 = np.zeros_like(time)
+    ph2 = np.zeros_like(time)
+    ga = np.zeros_like(time)
+    phase = ((time - first) % PERIOD) / PERIOD
+    out = 4e-3 * (1 - np.abs(2 * phase - 1)) + 0.9
+    for start in first + PERIOD / 2 * np.arange(int((end - first) / (PERIOD / 2)) + 1):
+        inside = (time >= start) & (time < start + PERIOD / 2 - gap)
+        line = ph1 if round((start - first) / (PERIOD / 2)) % 2 == 0 else ph2
+        line[inside] = 1.8
+        if inside.any():
+            # a charge-sharing step at the start, then the slope of out
+            ga[inside] = 0.9 + 0.3e-3 + attenuation * (out[inside] - out[inside][0])
+    ga[time < first] = 0.9
+    rst = np.where(time < first + release, 1.8, 0.0)
+    return {"scale": time, "out": out, "ref": np.full_like(time, 0.9), "ga": ga, "ph1": ph1, "ph2": ph2, "rst": rst}
+
+
+@pytest.mark.parametrize("attenuation", [0.85, 0.45])
+def test_sampler_attenuation_and_release(attenuation):
+    record = sampler_record(attenuation, 6.2e-6)
+    k_s, release = model.sampler_figures(record, 0.9, 12e-6, 28e-6)
+    assert k_s == pytest.approx(attenuation, rel=1e-6)
+    assert release == pytest.approx(6.2e-6, abs=2e-9)
+
+
+def test_sampler_without_a_release_fails():
+    record = sampler_record(0.85, 40e-6)
+    with pytest.raises(model.BenchError):
+        model.sampler_figures(record, 0.9, 12e-6, 28e-6)
+
+
+def test_sampler_released_after_its_window_fails():
+    record = sampler_record(0.85, 26e-6)
+    with pytest.raises(model.BenchError):
+        model.sampler_figures(record, 0.9, 12e-6, 28e-6)
+
+
+@pytest.mark.parametrize("text, level", [(None, 0), ("", 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_loop_level(text, level):
+    assert model.loop_level(text) == level
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "-1", "high", "nan"])
+def test_loop_level_other_than_0_or_1_fails(text):
+    with pytest.raises(model.BenchError):
+        model.loop_level(text)

@@ -276,3 +276,97 @@ def test_drifting_spectrum_record_fails():
     runs = {"full": spectrum_run(6.5, 2.4e-3, drift_uv=-0.15), "half": spectrum_run(6.5, 2.4e-3)}
     _, failures = records.spectrum_report(runs, "params.txt", [])
     assert len(failures) == 1 and "drifts by -0.15 uV" in failures[0]
+
+
+# the model's packets, ripple and loop, short icarus runs at 1 MHz
+
+def short_run(tmp_path, monkeypatch, simulator, reduce=True, **changes):
+    monkeypatch.setattr(records, "FCHOP_SETTLE", 100e-6)
+    monkeypatch.setattr(records, "WINDOW", 50e-6)
+    monkeypatch.setattr(records, "STEP_SETTLE", 100e-6)
+    params, _ = records.read_params(CASES / "records_params.txt")
+    params.update(fchop=1e6, duty=0.5, vos_chop=0.0, vos_fixed=0.0, p1_hz=100e6, cp=0.2e-12, cn=0.2e-12,
+                  **{name: 0.0 for name in records.PACKETS})
+    params.update(changes)
+    record = tmp_path / f"record_{len(list(tmp_path.glob('record_*')))}.txt"
+    records.simulate(simulator, params, records.fchop_bench(1e6, params["dt"]), record)
+    time, vo, vi = records.chopped.read_record(record)
+    if not reduce:
+        return params, time, vo, None
+    return params, time, vo, records.fchop_figures(time, vo, vi, 1e-6, records.FCHOP_SETTLE, records.WINDOW)
+
+
+def injection_uv(params):
+    """2 fchop (q_inp rs - q_fb (rf || rg)) with the mean packet of each input, less the o1 packets' current over gm1."""
+    rn = params["rf"] * params["rg"] / (params["rf"] + params["rg"])
+    q_inp = (params["q_inp_ph1"] + params["q_inp_ph2"]) / 2
+    q_fb = (params["q_fb_ph1"] + params["q_fb_ph2"]) / 2
+    q_o1 = params["q_o1_ph1"] + params["q_o1_ph2"]
+    return (2 * params["fchop"] * (q_inp * params["rs"] - q_fb * rn) - params["fchop"] * q_o1 / params["gm1"]) * 1e6
+
+
+@pytest.fixture(scope="module")
+def model_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return compile_bench(folder, ROOT / "model" / "records_tb.sv")
+
+
+@pytest.mark.parametrize("packets", [
+    {"q_inp_ph1": 3e-15, "q_inp_ph2": 1e-15, "q_fb_ph1": -0.5e-15, "q_fb_ph2": -2.5e-15},
+    {"q_inp_ph1": 1e-15, "q_inp_ph2": 3e-15, "q_fb_ph1": -2.5e-15, "q_fb_ph2": -0.5e-15},
+    {"q_inp_ph1": -2e-15, "q_inp_ph2": -1e-15, "q_fb_ph1": 1e-15, "q_fb_ph2": 0.5e-15},
+])
+def test_input_packets_alone_give_their_injection_offset(tmp_path, monkeypatch, model_bench, packets):
+    params, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, **packets)
+    expected = injection_uv(params)
+    assert abs(expected) > 4
+    assert figures["vos_uv"] == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("packets", [(2e-15, 0.5e-15), (0.5e-15, 2e-15), (-1e-15, -1.5e-15)])
+def test_demodulator_packets_alone_give_their_offset(tmp_path, monkeypatch, model_bench, packets):
+    params, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, q_o1_ph1=packets[0], q_o1_ph2=packets[1])
+    expected = injection_uv(params)
+    assert abs(expected) > 4
+    assert figures["vos_uv"] == pytest.approx(expected, rel=0.03)
+
+
+def test_doubled_packet_moves_the_offset_beyond_the_bound(tmp_path, monkeypatch, model_bench):
+    packets = {"q_inp_ph1": 3e-15, "q_inp_ph2": 1e-15, "q_fb_ph1": -0.5e-15, "q_fb_ph2": -2.5e-15,
+               "q_o1_ph1": 1e-15, "q_o1_ph2": 0.5e-15}
+    params, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, **packets)
+    assert figures["vos_uv"] == pytest.approx(injection_uv(params), rel=0.03)
+    for name in packets:
+        doubled = dict(packets, **{name: 2 * packets[name]})
+        _, _, _, changed = short_run(tmp_path, monkeypatch, model_bench, **doubled)
+        assert changed["vos_uv"] != pytest.approx(injection_uv(params), rel=0.1), name
+
+
+@pytest.mark.parametrize("vos_chop", [1e-3, -0.5e-3])
+def test_ripple_rises_in_ph1_with_a_positive_chopped_offset(tmp_path, monkeypatch, model_bench, vos_chop):
+    params, time, vo, _ = short_run(tmp_path, monkeypatch, model_bench, vos_chop=vos_chop, tgap=6e-9)
+    # ph1 runs from the gap to half the period; its rise is gm1 vos_chop over cc for that time
+    period = 1e-6
+    start = 120e-6
+    ph1_start, ph1_end = start + params["tgap"], start + period / 2
+    rise = np.interp(ph1_end, time, vo) - np.interp(ph1_start, time, vo)
+    expected = params["gm1"] * vos_chop * (ph1_end - ph1_start) / params["cc"]
+    assert rise == pytest.approx(expected, rel=0.1)
+
+
+def test_loop_removes_the_ripple_and_a_crossed_pair_runs_away(tmp_path, monkeypatch, model_bench):
+    loop = {"vos_chop": 1e-3, "k_s": 0.9, "gm3": 1.4e-6, "cint": 3.5e-12, "gm4": 15e-6, "t_release": 6e-6}
+    _, _, _, off = short_run(tmp_path, monkeypatch, model_bench, loop=0, **loop)
+    _, _, _, on = short_run(tmp_path, monkeypatch, model_bench, loop=1, **loop)
+    _, time, crossed, _ = short_run(tmp_path, monkeypatch, model_bench, reduce=False, loop=1,
+                                    **dict(loop, gm4=-15e-6))
+    assert off["ripple_mvpp"] == pytest.approx(170e-6 * 1e-3 * 0.5e-6 / 16e-12 * 1e3, rel=0.15)
+    assert on["ripple_mvpp"] < off["ripple_mvpp"] / 20
+    # the model is linear, so the crossed loop grows without bound
+    assert np.max(np.abs(crossed[time > 100e-6])) > 1.0
+
+
+def test_loop_level_other_than_0_or_1_stops_the_model(tmp_path, model_bench):
+    params, _ = records.read_params(CASES / "records_params.txt")
+    with pytest.raises(RecordError, match="failed"):
+        records.simulate(model_bench, dict(params, loop=0.5), records.fchop_bench(1e6, 1e-9), tmp_path / "record.txt")

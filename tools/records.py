@@ -5,6 +5,10 @@
         --params build/model/params_tt.txt --out build/records/spectrum --plot doc/spectrum.png
     python3 tools/records.py offset-vs-fchop --simulator build/records/verilator/records_tb
         --params build/model/params_tt.txt --out build/records/offset_fchop --plot doc/offset_fchop.png
+    python3 tools/records.py ripple-settling --simulator build/records/verilator/records_tb
+        --params build/model/params_tt.txt --loop 1 --out build/records/settling --plot doc/ripple_settling.png
+
+--loop 1 runs the model with its ripple-reduction loop enabled, whatever the file gives.
 
 The simulator is the command that runs model/records_tb.sv (a Verilator binary,
 or "vvp -n FILE.vvp"). Every run holds the input at 0 V, settles, and then steps
@@ -34,9 +38,9 @@ from chopped import RecordError  # noqa: E402
 MODEL_PARAMETERS = [
     "fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1", "p1_hz", "vos_chop",
     "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl", "q_inp_ph1", "q_inp_ph2", "q_fb_ph1",
-    "q_fb_ph2", "dt",
+    "q_fb_ph2", "q_o1_ph1", "q_o1_ph2", "loop", "k_s", "gm3", "cint", "gm4", "t_release", "dt",
 ]
-PACKETS = ["q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2"]
+PACKETS = ["q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2"]
 PLUSARG = re.compile(r"^\+(\w+)=(\S+)$")
 
 RECORD_STEP = 40e-9
@@ -51,6 +55,10 @@ HARMONICS = 5
 MARKED_HARMONICS = 10
 FLOOR_GUARD_BINS = 3
 PLOT_BOTTOM_DBV = -200
+
+SETTLING_END = 400e-6
+SETTLING_FINAL_PERIODS = 10
+SETTLING_BAND = 0.1e-3
 
 FCHOP_LIST = [25e3, 50e3, 100e3, 250e3, 500e3, 1000e3]
 FCHOP_SETTLE = 1e-3
@@ -366,12 +374,24 @@ def worst(rows, key):
     return max(rows, key=lambda row: abs(row[key]))
 
 
+def at_chop_frequency(params, fchop):
+    """Parameters at another chop frequency, with the clock's gap and phase skew kept in time.
+
+    The skew, ph1 less ph2, is (2 duty - 1) T at the measured frequency, and the clock
+    generator's delays that make it do not scale with the period.
+    """
+    if not fchop > 0:
+        raise RecordError(f"the chop frequency {fchop:g} Hz is not positive")
+    skew = (2 * params["duty"] - 1) / params["fchop"]
+    return dict(params, fchop=fchop, duty=0.5 + skew * fchop / 2)
+
+
 def run_fchop(simulator, params, folder, fchop_list):
     rows = []
     for fchop in fchop_list:
         row = {"fchop": fchop}
         for label, packets in (("packets", None), ("zero", 0.0)):
-            case = dict(params, fchop=fchop)
+            case = at_chop_frequency(params, fchop)
             if packets is not None:
                 case.update({name: packets for name in PACKETS})
             record = Path(folder) / f"record_{fchop / 1e3:g}k_{label}.txt"
@@ -388,7 +408,7 @@ def run_fchop(simulator, params, folder, fchop_list):
 
     # the fastest chop, packets in, again at half the model step
     fastest = max(fchop_list)
-    case = dict(params, fchop=fastest, dt=params["dt"] / 2)
+    case = dict(at_chop_frequency(params, fastest), dt=params["dt"] / 2)
     record = Path(folder) / f"record_{fastest / 1e3:g}k_packets_half_step.txt"
     elapsed = simulate(simulator, case, fchop_bench(fastest, case["dt"]), record)
     time, vo, vi = chopped.read_record(record)
@@ -459,6 +479,61 @@ def plot_fchop(rows, path):
     plt.close(figure)
 
 
+# ripple settling of the loop
+
+def settling_bench(params):
+    return {"vin": 0.0, "vstep": VSTEP, "tstep": SETTLING_END + STEP_GAP, "tstop": SETTLING_END + 2 * STEP_GAP,
+            "record_start": 0.0, "record_step": record_step(params["dt"])}
+
+
+def settling_figures(time, vo, period, end):
+    """Peak-to-peak of every whole period from the start, the final ripple and the settling time."""
+    count = int(end / period + 1e-9)
+    swings = []
+    for index in range(count):
+        _, points = chopped.clip(time, vo, index * period, (index + 1) * period)
+        swings.append(float(points.max() - points.min()))
+    final = float(np.mean(swings[-SETTLING_FINAL_PERIODS:]))
+    settled = chopped.settling_time(time, vo, period, 0.0, end, SETTLING_FINAL_PERIODS, SETTLING_BAND)
+    return {"swings_mvpp": [swing * 1e3 for swing in swings], "final_mvpp": final * 1e3,
+            "first_mvpp": swings[0] * 1e3, "settled_us": settled * 1e6}
+
+
+def run_settling(simulator, params, folder):
+    record = Path(folder) / "record.txt"
+    elapsed = simulate(simulator, params, settling_bench(params), record)
+    time, vo, _ = chopped.read_record(record)
+    figures = settling_figures(time, vo, 1 / params["fchop"], SETTLING_END)
+    figures["run_s"] = elapsed
+    return figures
+
+
+def settling_report(figures, params, params_path, notes):
+    lines = [f"parameter file = {params_path}"] + [f"note = {note}" for note in notes]
+    lines += [f"loop = {params['loop']:g}",
+              f"first_period_mvpp = {figures['first_mvpp']:.4g}",
+              f"final_ripple_mvpp = {figures['final_mvpp']:.4g}",
+              f"settled_us = {figures['settled_us']:.4g}",
+              f"run_s = {figures['run_s']:.1f}"]
+    failures = []
+    if figures["settled_us"] * 1e-6 > SETTLING_END - SETTLING_FINAL_PERIODS / params["fchop"]:
+        failures.append("the ripple has not settled before the final periods of the record")
+    return lines, failures
+
+
+def plot_settling(figures, period, path):
+    plt = pyplot()
+    swings = figures["swings_mvpp"]
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.semilogy(np.arange(1, len(swings) + 1) * period * 1e6, swings, color="black", linewidth=0.8)
+    axes.set_xlabel("time from the clock's start (us)")
+    axes.set_ylabel("output ripple in each period (mVpp)")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": "made by make ripple-settling (tools/records.py) from the model"})
+    plt.close(figure)
+
+
 # command line
 
 def pyplot():
@@ -480,7 +555,7 @@ def finish(lines, failures, folder, name):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("mode", choices=["spectrum", "offset-vs-fchop"])
+    parser.add_argument("mode", choices=["spectrum", "offset-vs-fchop", "ripple-settling"])
     parser.add_argument("--simulator", required=True, help="command that runs the record testbench")
     parser.add_argument("--params", type=Path, required=True, help="model parameters, one +name=value a line")
     parser.add_argument("--out", type=Path, required=True, help="folder for the records and the figures")
@@ -488,6 +563,7 @@ def main(arguments=None):
     parser.add_argument("--fchop-khz", type=float, action="append",
                         help="chop frequency, offset-vs-fchop only (default 25 to 1000 kHz)")
     parser.add_argument("--dt", type=float, help="model step in s, in place of the parameter file's")
+    parser.add_argument("--loop", type=int, choices=[0, 1], help="ripple-reduction loop, in place of the file's")
     options = parser.parse_args(arguments)
 
     try:
@@ -496,12 +572,20 @@ def main(arguments=None):
             if not options.dt > 0:
                 raise RecordError(f"the model step {options.dt:g} s is not positive")
             params = dict(params, dt=options.dt)
+        if options.loop is not None:
+            params = dict(params, loop=float(options.loop))
         options.out.mkdir(parents=True, exist_ok=True)
         options.plot.parent.mkdir(parents=True, exist_ok=True)
         if options.mode == "spectrum":
             runs = run_spectrum(options.simulator, params, options.out)
             lines, failures = spectrum_report(runs, options.params, notes)
             plot_spectrum(runs["full"], params["fchop"], options.plot)
+            return finish(lines, failures, options.out, "figures.txt")
+
+        if options.mode == "ripple-settling":
+            figures = run_settling(options.simulator, params, options.out)
+            lines, failures = settling_report(figures, params, options.params, notes)
+            plot_settling(figures, 1 / params["fchop"], options.plot)
             return finish(lines, failures, options.out, "figures.txt")
 
         fchop_list = [value * 1e3 for value in options.fchop_khz] if options.fchop_khz else FCHOP_LIST

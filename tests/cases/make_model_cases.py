@@ -5,7 +5,7 @@ from pathlib import Path
 
 cases = Path(__file__).resolve().parent
 
-NODES = ["inp", "fb", "out", "ref", "o1", "cx", "g1", "g2", "irg"]
+NODES = ["inp", "fb", "out", "ref", "o1", "cx", "g1", "g2", "irg", "cp", "ga"]
 HEADER = " frequency " + " ".join(f"v({name}) v({name})" for name in NODES) + "\n"
 
 
