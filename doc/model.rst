@@ -265,7 +265,30 @@ smaller vos_chop of the two, and its triangle of 1.7 mVpp is no larger than
 the spike. A sample with a still smaller vos_chop would fail the row on the
 spike alone, although the model's 250 kHz component would agree.
 
-LOOP_HIGH_TEXT
+The comparison at rrl high is not met: no transistor figure exists for it.
+The run with ``--at loop=1`` stopped both samples at signoff's limit of 30
+minutes for a command bench, in the chopped transient, after the ac runs had
+finished. With the loop running, ngspice takes steps near 1 ns, as the second
+transient already showed. signoff/chopamp.toml gives the model bench no
+longer limit, so the rrl-high comparison needs either a row and bench entry
+with ``minutes`` raised or a faster transient. The model itself, on the
+parameters of tt sample 1 at rrl low (the loop's parameters are measured in
+that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
+(``make ripple-settling``, model only).
+
+.. list-table:: Attempts at rrl high
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - model with sampler, gm3, cint, gm4 and release as above, bench run with ``--at loop=1``, both samples
+     - none, both samples stopped at 30 minutes in the chopped transient
+
+The loop's parameters of the rrl-low runs were k_s 0.960 and 0.951, gm3
+1.208 and 1.204 uS, cint 2.818 and 2.818 pF, gm4 15.21 and 15.33 uS and
+t_release 3.83 and 3.67 us, for samples 1 and 2, from the schematic.
 
 Demodulator packet
 ------------------

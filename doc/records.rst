@@ -405,7 +405,51 @@ of the last ten periods) and the settling time into 0.1 mVpp of it, with
 doc/ripple_settling.png. Both read the same parameter file as the other
 records.
 
-LOOP_RECORDS_TEXT
+The comparison of the model with the transistors at rrl high is not met (see
+the Behavioural model chapter, section Comparison with the transistors), so
+these two records are not matched to the transistors. They were made on a
+parameter file from the model bench's rrl-low run at tt, mismatch sample 1,
+with every cell from its schematic
+(``signoff sim signoff/chopamp.toml model --corner tt --schematic --samples 2 -j 2``),
+sha256 ``941a84d7aa02b30976e4ab5fba8bb4cb26a6fe977164da8f80a04da6b2668454``.
+Its vos_chop is -90.6 uV, a fifth of the sample of the parameter table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model, loop enabled)
+     - Value
+   * - ripple in the first period
+     - 2.00 mVpp
+   * - final ripple
+     - 0.485 mVpp
+   * - settled into 0.1 mVpp of it
+     - 8 us
+   * - input-referred offset
+     - 17.04 uV
+   * - 250 kHz and 500 kHz
+     - -83.62 and -83.88 dBV
+   * - 750 kHz and 1000 kHz
+     - -96.23 and -89.75 dBV
+
+With the loop the fundamental falls to the level of the second harmonic, and
+what is left is the step that each o1 packet puts on the output. The
+spectrum passes its step-halving check, with the largest move, 0.0017 mVpp of
+ripple, within its bound of 0.0049 mVpp. The old figures of this page, the
+spectrum and the offset against chop frequency, were not made again on this
+file.
+
+.. figure:: spectrum_loop.png
+
+   Output spectrum with the ripple-reduction loop enabled, bridge at balance
+   (``make spectrum-loop``, model, schematic tt sample 1, not matched to the
+   transistors).
+
+.. figure:: ripple_settling.png
+
+   Peak-to-peak output of each period after the clock starts, loop enabled
+   (``make ripple-settling``, model, schematic tt sample 1, not matched to the
+   transistors).
 
 Not run
 -------

@@ -370,3 +370,25 @@ def test_loop_level_other_than_0_or_1_stops_the_model(tmp_path, model_bench):
     params, _ = records.read_params(CASES / "records_params.txt")
     with pytest.raises(RecordError, match="failed"):
         records.simulate(model_bench, dict(params, loop=0.5), records.fchop_bench(1e6, 1e-9), tmp_path / "record.txt")
+
+
+# ripple settling
+
+def test_settling_figures_known_answer():
+    # swings of 5, 4, 3, 2 mVpp in the first four periods, then 0.5 mVpp to the end
+    period = PERIOD
+    end = 40 * period
+    time = np.arange(1, round(end / STEP) + 1) * STEP
+    index = np.floor(time / period + 1e-9).astype(int)
+    swing = np.where(index < 4, 5e-3 - 1e-3 * index, 0.5e-3)
+    vo = swing * triangle(time, period, 1.0)
+    figures = records.settling_figures(time, vo, period, end)
+    assert figures["final_mvpp"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["first_mvpp"] == pytest.approx(5.0, rel=0.02)
+    assert figures["settled_us"] == pytest.approx(4 * period * 1e6, rel=1e-9)
+
+
+def test_settling_record_too_short_fails():
+    time = np.arange(1, 5 * round(PERIOD / STEP)) * STEP
+    with pytest.raises(RecordError):
+        records.settling_figures(time, np.zeros_like(time), PERIOD, 40 * PERIOD)

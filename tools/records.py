@@ -493,8 +493,11 @@ def settling_figures(time, vo, period, end):
     for index in range(count):
         _, points = chopped.clip(time, vo, index * period, (index + 1) * period)
         swings.append(float(points.max() - points.min()))
+    if count <= SETTLING_FINAL_PERIODS or time[-1] < end - 1e-6 * period:
+        raise RecordError(f"the record does not hold {SETTLING_FINAL_PERIODS} periods past its start")
     final = float(np.mean(swings[-SETTLING_FINAL_PERIODS:]))
-    settled = chopped.settling_time(time, vo, period, 0.0, end, SETTLING_FINAL_PERIODS, SETTLING_BAND)
+    outside = [index for index, swing in enumerate(swings) if swing > final + SETTLING_BAND]
+    settled = (outside[-1] + 1) * period if outside else 0.0
     return {"swings_mvpp": [swing * 1e3 for swing in swings], "final_mvpp": final * 1e3,
             "first_mvpp": swings[0] * 1e3, "settled_us": settled * 1e6}
 

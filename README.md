@@ -133,6 +133,8 @@ so the sink then settles with the filter's time constant of about 8 us.
     make model-params          # model parameters of tt mismatch sample 1, into build/model/params_tt.txt
     make spectrum              # model output spectrum over 10,000 chop periods, doc/spectrum.png
     make offset-vs-fchop       # model offset against chop frequency, doc/offset_fchop.png
+    make spectrum-loop         # model output spectrum with the ripple-reduction loop enabled, doc/spectrum_loop.png
+    make ripple-settling       # model ripple of each period after the clock starts, loop enabled, doc/ripple_settling.png
     make plots DATASHEET_RUN=build/signoff/chopamp            # datasheet curves of a signoff run
     make characteristics DATASHEET_RUN=build/signoff/chopamp  # doc/characteristics.rst of that run
 
