@@ -163,6 +163,8 @@ lifts the switch's gate with the supply, to 1.13 V, until the bias starts near
     make model-params          # model parameters of tt mismatch sample 1, into build/model/params_tt.txt
     make spectrum              # model output spectrum over 10,000 chop periods, doc/spectrum.png
     make offset-vs-fchop       # model offset against chop frequency, doc/offset_fchop.png
+    make spectrum-loop         # model output spectrum with the ripple-reduction loop enabled, doc/spectrum_loop.png
+    make ripple-settling       # model ripple of each period after the clock starts, loop enabled, doc/ripple_settling.png
     make plots DATASHEET_RUN=build/signoff/chopamp            # datasheet curves of a signoff run
     make characteristics DATASHEET_RUN=build/signoff/chopamp  # doc/characteristics.rst of that run
 
