@@ -12,7 +12,7 @@ xpbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 * correlated double sampling of out. x1 is clamped to cn through ph2 and released for ph1, so in
 * ph1 it sits at cn plus the rise of out since the end of ph2; x2 the other way round. a slow slope
 * of out cancels between the phases, and the clamps' charge, alike on both, cancels too.
-* 0.3 pF each, ten times the gate and switch capacitance on ga
+* 0.6 pF each, about ten times the gate and switch capacitance on ga
 xcs1 out x1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xcs2 out x2 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xk1n x1 ph2 cn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,9 +93,10 @@ xenn rrlb rrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xenp rrlb rrl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * release
-* e is emptied while dead or rrl is low and then charges for about a period and a half before
-* rst falls, so the loop restarts only on a clock that has run for a whole period
-xce e vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* e is emptied while dead or rrl is low and then charges before rst falls, so the loop restarts
+* only on a clock that has run for a whole period. 0.6 pF gives 4.5 us at ff and 11 us at ss,
+* counted from the clock's first returning edge
+xce e vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xee1 e dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xee2 e rrlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xo1n rst e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -258,8 +258,8 @@ limits and ``signoff/chop_stage.toml``.
        that freezes the output.
      - serious
      - A clock-loss detector resets the integrator about two periods after the
-       last phase edge (5 to 12 us over the corners) and releases it a period
-       and a half after edges return.
+       last phase edge (5 to 12 us over the corners) and releases it 4.5 to
+       11 us after edges return.
      - ``clock_stop_gain``, and every held-clock bench, which sees the loop in
        reset
    * - 31

@@ -220,6 +220,14 @@ Loop gain of the ripple-reduction loop
         - 1.3 mVpp
         - 29 us
 
+Clock loss and return
+   A copy of the clockstop bench whose clock is held high from 20 to 40 us
+   and runs again from its rising edge at 40 us was run at each corner
+   (schematic of every cell, no mismatch, loop enabled). rst rose 8.0 us
+   (tt), 12.3 us (ss) and 5.2 us (ff) after the clock stopped, and fell
+   7.0 us (tt), 10.9 us (ss) and 4.5 us (ff) after it returned, so the loop
+   restarts on a clock that has run for at least a whole period.
+
 Slow supply ramp
    A copy of the startup bench with a 1 ms ramp to 1.6 V and a 1.2 ms record
    was run at ss, -40 C, from the schematics of every cell. The bypass gate

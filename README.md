@@ -46,7 +46,8 @@ Because the correction pair shares the tail, the loads carry exactly nine bias
 units in both modes, and stage2's sink carries eighteen. A clock-loss detector
 holds cp = ref when no phase edge has come for about two periods (5 to 12 us
 over the corners), whenever rrl is low, and in every operating point, and
-releases the loop about a period and a half after the clock returns.
+releases the loop 4.5 to 11 us (one to three periods over the corners) after
+the clock returns.
 
 | Mode | rrl | Output ripple | Notes |
 |---|---|---|---|
@@ -160,6 +161,7 @@ lifts the switch's gate with the supply, to 1.13 V, until the bias starts near
     make gds         # draws chop_stage into build/gds/chop_stage.gds
     make layout-png  # redraws doc/chop_stage.png from the GDS
     make crossings   # shortest bench of each block at the crossings, into doc/crossings.rst
+    make ripple-modes  # output ripple at tt, 20 samples, with the loop disabled and enabled
     make model-params          # model parameters of tt mismatch sample 1, into build/model/params_tt.txt
     make spectrum              # model output spectrum over 10,000 chop periods, doc/spectrum.png
     make offset-vs-fchop       # model offset against chop frequency, doc/offset_fchop.png
@@ -171,7 +173,12 @@ lifts the switch's gate with the supply, to 1.13 V, until the bias starts near
 They install the Python packages they need first (`requirements.txt`, which
 holds gdstk for the layout). `make gmid` builds the gm/ID tables in
 `build/gmid/`. CI runs `.ci/run`, which installs what it uses and calls
-`make check`. `make crossings`, the model's long records and the datasheet targets are not part of `make check`. The long records need Verilator, and the model bench needs Icarus Verilog, which `.ci/run` installs when it is missing.
+`make check`, and prints the user plus system CPU time of `make check` (GNU
+time), which must stay at or below 12,000 s so that a build machine with two
+cores finishes within its two hours. `make crossings`, `make ripple-modes`, the
+model's long records and the datasheet targets are not part of `make check`.
+The long records need Verilator, and the model bench needs Icarus Verilog,
+which `.ci/run` installs when it is missing.
 
 ## Sign-off
 
@@ -180,6 +187,10 @@ machines. It runs every bench of `signoff/chopamp.toml` at the typical, slow
 and fast corners, with fixed-seed mismatch where a row asks for it, and holds
 each figure to the specification's limits, which are kept unchanged in
 `signoff/chopamp.limits.toml`. chop_stage takes its extracted netlist there.
+The locked rows run with the ripple-reduction loop enabled, except the model
+row, which compares the model with the transistors with the loop disabled;
+the held-clock benches (ac, loop, noise, frozen) see the loop in reset, as the
+amplifier itself does while its clock is held.
 `signoff/chop_stage.toml` checks the drawn core alone: Magic and KLayout DRC,
 LVS with netgen, capacitance-only extraction, the switch row, and the
 coupling rows read from the extracted capacitors. Only a last line of SIGNOFF
