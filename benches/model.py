@@ -52,7 +52,7 @@ FLANK = 200e-9
 MODEL_ORDER = ["fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1", "p1_hz",
                "vos_chop", "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl",
                "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2",
-               "loop", "k_s", "gm3", "cint", "gm4", "t_release", "dt"]
+               "loop", "k_s", "gm3", "cint", "gm4", "t_release", "i3_chop", "i3_fixed", "dt"]
 
 # nets of the deck; chop_stage is extracted, so only its labelled nets are probed
 NODES = {
@@ -92,6 +92,7 @@ SAMPLER = {
     "ph1": "v(xdut.xamp.ph1)",
     "ph2": "v(xdut.xamp.ph2)",
     "rst": "v(xdut.xamp.xrrl.rst)",
+    "cp": "v(xdut.xamp.cp)",
 }
 
 
@@ -464,12 +465,33 @@ def o1_packet(time, current, edges, gaps, params, phase):
     return edge_charge(time, current, edges, gap_starts=gaps) - answer
 
 
-def sampler_figures(sampler, level, start, end):
-    """Attenuation from out to ga while a sample drives gm3, and the loop's release after the first edge.
+def phase_middles(sampler, level, start, end, released):
+    """Sign and points of the middle of every whole phase in [start, end] after released.
 
-    The attenuation is the slope of ga against out over the middle of every whole phase in
-    [start, end], where the charge shared as the phase closes has settled.
+    The middle runs from the fourth of the phase to its last eighth, where the charge shared
+    as the phase closes has settled.
     """
+    time = sampler["scale"]
+    middles = []
+    for phase, sign in (("ph1", 1), ("ph2", -1)):
+        rises = crossings(time, sampler[phase], level, True)
+        falls = crossings(time, sampler[phase], level, False)
+        for rise in rises[(rises >= start) & (rises >= released)]:
+            later = falls[falls > rise]
+            if not len(later) or later[0] > end:
+                continue
+            width = later[0] - rise
+            inside = (time > rise + width / 4) & (time < later[0] - width / 8)
+            if np.count_nonzero(inside) < 10:
+                raise BenchError(f"the phase from {rise * 1e6:.6g} us holds too few points for the sampler")
+            middles.append((sign, inside))
+    if not middles:
+        raise BenchError("no whole phase of the released loop inside the sampler window")
+    return middles
+
+
+def loop_release(sampler, level):
+    """First fall of rst after the first ph1 edge, and its delay from that edge."""
     time = sampler["scale"]
     first_edge = crossings(time, sampler["ph1"], level, True)
     releases = crossings(time, sampler["rst"], level, False)
@@ -478,29 +500,47 @@ def sampler_figures(sampler, level, start, end):
     releases = releases[releases > first_edge[0]]
     if not len(releases):
         raise BenchError("the loop is not released in the sampler run")
-    release = releases[0] - first_edge[0]
+    return releases[0], releases[0] - first_edge[0]
 
+
+def sampler_figures(sampler, level, start, end):
+    """Attenuation from out to ga while a sample drives gm3, and the loop's release after the first edge.
+
+    The attenuation is the slope of ga against out over the middle of every whole phase in
+    [start, end].
+    """
+    released, release = loop_release(sampler, level)
     out = sampler["out"] - sampler["ref"]
     ga = sampler["ga"] - sampler["ref"]
     slopes = []
-    for phase in ("ph1", "ph2"):
-        rises = crossings(time, sampler[phase], level, True)
-        falls = crossings(time, sampler[phase], level, False)
-        for rise in rises[(rises >= start) & (rises >= releases[0])]:
-            later = falls[falls > rise]
-            if not len(later) or later[0] > end:
-                continue
-            width = later[0] - rise
-            inside = (time > rise + width / 4) & (time < later[0] - width / 8)
-            if np.count_nonzero(inside) < 10:
-                raise BenchError(f"the phase from {rise * 1e6:.6g} us holds too few points for the sampler")
-            swing = out[inside] - out[inside].mean()
-            if np.ptp(swing) <= 0:
-                raise BenchError(f"out does not move in the phase from {rise * 1e6:.6g} us")
-            slopes.append(float(np.sum(swing * (ga[inside] - ga[inside].mean())) / np.sum(swing ** 2)))
-    if not slopes:
-        raise BenchError("no whole phase of the released loop inside the sampler window")
+    for _, inside in phase_middles(sampler, level, start, end, released):
+        swing = out[inside] - out[inside].mean()
+        if np.ptp(swing) <= 0:
+            raise BenchError(f"out does not move in the phase from {sampler['scale'][inside][0] * 1e6:.6g} us")
+        slopes.append(float(np.sum(swing * (ga[inside] - ga[inside].mean())) / np.sum(swing ** 2)))
     return float(np.mean(slopes)), release
+
+
+def gm3_offset(sampler, gm3, cint, level, start, end):
+    """Current into cp that gm3's input does not account for, as the part that reverses with the phase and the rest.
+
+    Over the middle of each phase, cint times the slope of cp less gm3 times the mean of ga,
+    with the phase's sign, is the current of gm3's own offset and of its mirror's.
+    """
+    if "cp" not in sampler:
+        raise BenchError("the sampler run does not record cp")
+    released, _ = loop_release(sampler, level)
+    time = sampler["scale"]
+    cp = sampler["cp"] - sampler["ref"]
+    ga = sampler["ga"] - sampler["ref"]
+    currents = {1: [], -1: []}
+    for sign, inside in phase_middles(sampler, level, start, end, released):
+        slope = np.polyfit(time[inside] - time[inside][0], cp[inside], 1)[0]
+        currents[sign].append(cint * slope - sign * gm3 * float(np.mean(ga[inside])))
+    if not currents[1] or not currents[-1]:
+        raise BenchError("the sampler window needs a whole ph1 and a whole ph2 for gm3's offset")
+    in_ph1, in_ph2 = float(np.mean(currents[1])), float(np.mean(currents[-1]))
+    return (in_ph1 - in_ph2) / 2, (in_ph1 + in_ph2) / 2
 
 
 def fundamental(time, vo, period, end, count, reference):
@@ -621,12 +661,15 @@ def measure(directory, vdd, loop):
 
     sampler = read_table(Path(directory, "sampler.txt"), list(SAMPLER), False)
     params["k_s"], params["t_release"] = sampler_figures(sampler, vdd / 2, SAMPLER_FROM, SAMPLER_END)
+    params["i3_chop"], params["i3_fixed"] = gm3_offset(sampler, params["gm3"], params["cint"], vdd / 2,
+                                                       SAMPLER_FROM, SAMPLER_END)
 
     for name, low, high in (("gm1", 1e-6, 1e-2), ("gm6", 1e-6, 1e-1), ("a1", 1, 1e6), ("a2", 1, 1e6),
                             ("cc", 1e-13, 1e-9), ("rz", 1e2, 1e6), ("c1", 1e-15, 1e-9), ("cl", 1e-12, 1e-9),
                             ("cp", 1e-15, 1e-9), ("cn", 1e-15, 1e-9), ("p1_hz", 1e3, math.inf),
                             ("cint", 1e-13, 1e-10), ("k_s", 0.05, 1.0), ("t_release", 0.0, SAMPLER_END),
-                            ("gm3", -1e-4, 1e-4), ("gm4", -1e-3, 1e-3)):
+                            ("gm3", -1e-4, 1e-4), ("gm4", -1e-3, 1e-3),
+                            ("i3_chop", -1e-6, 1e-6), ("i3_fixed", -1e-6, 1e-6)):
         if not low <= params[name] <= high:
             raise BenchError(f"{name} = {params[name]:g} lies outside {low:g} to {high:g}, so a measurement failed")
     return params, gains["ph2"], {"ph1": gains["ph1"], "ph2": gains["ph2"]}
@@ -675,6 +718,8 @@ def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
         "cint_pf": params["cint"] * 1e12,
         "gm4_us": params["gm4"] * 1e6,
         "t_release_us": params["t_release"] * 1e6,
+        "i3_chop_na": params["i3_chop"] * 1e9,
+        "i3_fixed_na": params["i3_fixed"] * 1e9,
     }
     return [f"{name} = {value:.6g}" for name, value in lines.items()]
 

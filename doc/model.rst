@@ -44,7 +44,7 @@ The chopper sign c is +1 in ph1, -1 in ph2 and 0 in the gaps.
    * - gm3's gate (vga)
      - k_s (vout - vout at the end of ph2) in ph1, k_s (vout - vout at the end of ph1) in ph2, held in the gaps
    * - cp (vcp)
-     - cint dvcp/dt = c gm3 vga, with vcp and vga held at 0 while loop is 0 and until tgap + t_release
+     - cint dvcp/dt = c (gm3 vga + i3_chop) + i3_fixed, with vcp and vga held at 0 while loop is 0 and until tgap + t_release
 
 The loop settles to vout = G (vsig + vos_chop + vos_fixed) in ph1 and to
 vout = G (vsig - vos_chop + vos_fixed) in ph2, with G = (rf + rg)/rg. Chopping
@@ -59,6 +59,12 @@ takes gm4 vcp from ip, so cp settles where gm4 vcp = gm1 vos_chop and the
 triangle disappears. vcp is cp - cn, and cn is ref. The model's clock never
 stops, so its clock-loss detector is reduced to the release of cp after the
 clock's first edge. With loop at 0 cp stays at cn, as rrl low holds it.
+
+gm3's own offset and its mirror's reach cp as a current that the demodulator
+reverses with the phase, i3_chop, and a small rest that it does not, i3_fixed.
+i3_chop leaves a triangle on cp at the chop frequency, and gm4 turns it into a
+triangular current at o1 that cc integrates into an arc over each phase. With
+the chopped triangle cancelled, that arc is most of the ripple at rrl high.
 
 Parameters
 ----------
@@ -151,6 +157,10 @@ ac ratios and from test currents, never from device parameters.
      - release of cp after the clock's first edge
      - s
      - from the first rise of ph1 to the fall of rst at vdd/2 in the second transient
+   * - i3_chop, i3_fixed
+     - current into cp that gm3's input does not account for, the part that reverses with the phase and the rest
+     - A
+     - over the same middles of the phases as k_s, cint times the slope of v(cp) less gm3 (v(ga) - v(ref)) with the phase's sign, half the difference and half the sum of the ph1 and ph2 means
    * - dt
      - model step
      - s
@@ -178,12 +188,13 @@ ph1, rrl driven through 1 kOhm, and test current sources at o1, out, fb, cx,
 cp and ga that are off except in their own ac run. rrl is high when
 SIGNOFF_LOOP is 1, which signoff sets for a row with ``at = {loop = 1}``, and
 low when SIGNOFF_LOOP is 0 or not set. Any other value stops the bench. The
-deck runs with KLU and one thread, and it runs, in order:
+deck runs with one thread and without KLU, which slowed its chopped transient
+about fifteen times, and it runs, in order:
 
 #. ph1 held: operating point, then seven ac runs (vsig and the six test currents) from 10 Hz to 10 MHz
 #. ph2 held: the same
 #. the chopped transient of the offset bench (tran 10n 120u 0 20n, reltol 1e-4)
-#. rrl high, a second transient of 28 us for the sampler and the release
+#. rrl high, a second transient of 28 us for the sampler, the release and gm3's offset
 
 The held clock leaves the loop in reset, so cp and ga sit at cn through the
 reset switches in the ac runs. The test currents into them see those switches,
@@ -285,6 +296,30 @@ that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
    * - 1
      - model with sampler, gm3, cint, gm4 and release as above, bench run with ``--at loop=1``, both samples
      - none, both samples stopped at 30 minutes in the chopped transient
+   * - 2
+     - gm3's offset current into cp, i3_chop and i3_fixed, measured in the second transient
+     - ripple error 23.4 and 37.1 % at rrl high, 7.78 and 5.08 % at rrl low
+
+Without KLU the whole run of both samples at both levels of rrl takes about
+two minutes with ``-j 2``. The runs of this table from attempt 2 on were made
+with ``signoff sim signoff/chopamp.toml model --corner tt --samples 2 --at
+loop=0,1 -j 2 --out build/model-sim``, so the transistor figures come from
+chop_stage's extracted layout and the schematics of the other cells. With the
+model of attempt 1 that run gave, for samples 1 and 2 at rrl high, 0.466 and
+0.322 mVpp from the model against 1.773 and 1.428 mVpp from the transistors,
+errors of 73.7 and 77.5 %. At rrl low it gave 7.67 and 9.97 mVpp against 8.32
+and 10.50 mVpp, errors of 7.78 and 5.08 %.
+
+The transistors' output at rrl high rises and falls in an arc over each phase,
+about 1.1 mV deep on sample 1, and cp carries a triangle of 4.4 mVpp at the
+chop frequency, where the model's cp and output were nearly flat. Attempt 2
+gives the model gm3's offset current. It measured i3_chop at 5.75 and 2.72 nA
+and i3_fixed at 0.12 and -0.22 nA. The model's ripple at rrl high rose to 1.358
+and 0.898 mVpp against the same 1.773 and 1.428 mVpp. Outside the first
+150 ns after each edge, the model's arc then follows the transistors'. The rrl-low figures did not
+change, since cp is held there. What remains at rrl high is a narrow spike at
+the opening of each phase's switches, about 0.5 mV deep and 2 ns wide, which
+sets the transistors' negative peak and which the model lacks.
 
 The loop's parameters of the rrl-low runs were k_s 0.960 and 0.951, gm3
 1.208 and 1.204 uS, cint 2.818 and 2.818 pF, gm4 15.21 and 15.33 uS and

@@ -28,6 +28,9 @@ module chopamp_model (
   // ripple-reduction loop: enable, sampler attenuation, gm3, integrator, correction pair, release
   real loop, k_s, gm3, cint, gm4, t_release;
 
+  // gm3's offset current into cp, the part its demodulator reverses and the part it does not
+  real i3_chop, i3_fixed;
+
   // integration step
   real dt;
   longint step, period_steps, gap_steps, ph1_end_steps, phase_step;
@@ -85,6 +88,8 @@ module chopamp_model (
     cint      = required("cint");
     gm4       = required("gm4");
     t_release = required("t_release");
+    i3_chop   = required("i3_chop");
+    i3_fixed  = required("i3_fixed");
     dt        = required("dt");
 
     if (fchop <= 0 || dt <= 0 || dt > 0.01 / fchop)
@@ -158,7 +163,7 @@ module chopamp_model (
       vcp = 0;
       vga = 0;
     end else
-      vcp += dt / cint * chop * gm3 * vga;
+      vcp += dt / cint * (chop * (gm3 * vga + i3_chop) + i3_fixed);
 
     // inp behind the bridge, fb behind rf and rg
     rn = rf * rg / (rf + rg);

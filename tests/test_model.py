@@ -510,6 +510,32 @@ def test_sampler_released_after_its_window_fails():
         model.sampler_figures(record, 0.9, 12e-6, 28e-6)
 
 
+def with_cp(record, gm3, cint, in_ph1, in_ph2):
+    """cp integrating gm3's demodulated current from ga and the offset current of each phase."""
+    sign = np.where(record["ph1"] > 0.9, 1.0, np.where(record["ph2"] > 0.9, -1.0, 0.0))
+    offset = np.where(sign > 0, in_ph1, np.where(sign < 0, in_ph2, 0.0))
+    current = sign * gm3 * (record["ga"] - record["ref"]) + offset
+    step = np.diff(record["scale"], prepend=0.0)
+    return dict(record, cp=record["ref"] + np.cumsum(current * step) / cint)
+
+
+@pytest.mark.parametrize("in_ph1, in_ph2", [(5e-9, -4e-9), (-4e-9, 5e-9), (1e-9, 1e-9)])
+def test_gm3_offset_of_each_phase(in_ph1, in_ph2):
+    record = with_cp(sampler_record(0.85, 6.2e-6), 1.2e-6, 2.8e-12, in_ph1, in_ph2)
+    chopped_part, fixed_part = model.gm3_offset(record, 1.2e-6, 2.8e-12, 0.9, 12e-6, 28e-6)
+    assert chopped_part == pytest.approx((in_ph1 - in_ph2) / 2, abs=2e-12)
+    assert fixed_part == pytest.approx((in_ph1 + in_ph2) / 2, abs=2e-12)
+
+
+def test_gm3_offset_without_cp_or_a_whole_phase_fails():
+    record = sampler_record(0.85, 6.2e-6)
+    with pytest.raises(model.BenchError, match="cp"):
+        model.gm3_offset(record, 1.2e-6, 2.8e-12, 0.9, 12e-6, 28e-6)
+    record = with_cp(record, 1.2e-6, 2.8e-12, 5e-9, -5e-9)
+    with pytest.raises(model.BenchError):
+        model.gm3_offset(record, 1.2e-6, 2.8e-12, 0.9, 12e-6, 13e-6)
+
+
 @pytest.mark.parametrize("text, level", [(None, 0), ("", 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
 def test_loop_level(text, level):
     assert model.loop_level(text) == level

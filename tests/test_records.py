@@ -366,6 +366,21 @@ def test_loop_removes_the_ripple_and_a_crossed_pair_runs_away(tmp_path, monkeypa
     assert np.max(np.abs(crossed[time > 100e-6])) > 1.0
 
 
+def test_gm3_offset_leaves_a_ripple_only_with_the_loop(tmp_path, monkeypatch, model_bench):
+    loop = {"k_s": 0.9, "gm3": 1.4e-6, "cint": 3.5e-12, "gm4": 15e-6, "cc": 16e-12, "t_release": 6e-6}
+    ripple = {}
+    for level, i3_chop in ((0, 20e-9), (1, 20e-9), (1, -20e-9), (1, 40e-9)):
+        _, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, loop=level, i3_chop=i3_chop, **loop)
+        ripple[level, i3_chop] = figures["ripple_mvpp"]
+    # cp's triangle of i3_chop T/(2 cint) through gm4 and cc bends each half period by at least this much
+    period = 1e-6
+    depth = 15e-6 * 20e-9 * period ** 2 / (32 * 3.5e-12 * 16e-12)
+    assert ripple[0, 20e-9] < 1e-3
+    assert ripple[1, 20e-9] > depth * 1e3
+    assert ripple[1, -20e-9] == pytest.approx(ripple[1, 20e-9], rel=0.02)
+    assert ripple[1, 40e-9] == pytest.approx(2 * ripple[1, 20e-9], rel=0.02)
+
+
 def test_loop_level_other_than_0_or_1_stops_the_model(tmp_path, model_bench):
     params, _ = records.read_params(CASES / "records_params.txt")
     with pytest.raises(RecordError, match="failed"):
