@@ -30,7 +30,8 @@ PERIODS = 10
 RSOURCE = 1e3
 CLOAD = 10e-12
 
-# model step and record step, well inside the steps of 0.25 to 4 ns that agree
+# model step and record step. fb's spike at out is a few steps wide, so the ripple at rrl high
+# moves by several percent between steps of 1 and 0.25 ns
 MODEL_STEP = 0.5e-9
 RECORD_STEP = 0.5e-9
 
@@ -39,6 +40,10 @@ F_GAIN = 10.0
 F_LOW = 100.0
 F_MID = 1e6
 F_HIGH = 10e6
+
+# fit of fb's coupling to out: from before the gap to after the phase's edge
+COUPLING_BEFORE = 3e-9
+COUPLING_AFTER = 30e-9
 
 # sampler run after the chopped transient, loop enabled: its phases from SAMPLER_FROM to SAMPLER_END
 SAMPLER_END = 28e-6
@@ -52,6 +57,7 @@ FLANK = 200e-9
 MODEL_ORDER = ["fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1", "p1_hz",
                "vos_chop", "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl",
                "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2",
+               "q_fb_open_ph1", "q_fb_open_ph2", "c8", "gm8",
                "loop", "k_s", "gm3", "cint", "gm4", "t_release", "i3_chop", "i3_fixed", "dt"]
 
 # nets of the deck; chop_stage is extracted, so only its labelled nets are probed
@@ -453,6 +459,66 @@ def o1_current(tran, params):
     return np.gradient(params["c1"] * o1, tran["scale"]) + params["gm1"] / params["a1"] * o1 + into_cc
 
 
+def opening_charge(time, current, node, capacitance, edges, gaps, before=EDGE_BEFORE, flank=FLANK):
+    """Mean charge into a node from the opening of the other phase to each edge.
+
+    The charge is what flowed out through current, less the mean current of the flank before the
+    window, and what still sits on the node's capacitance at the edge.
+    """
+    if len(edges) == 0:
+        raise BenchError("no edge to integrate over")
+    if len(gaps) != len(edges):
+        raise BenchError("every edge needs the start of its gap")
+    charges = []
+    for gap, edge in zip(gaps, edges):
+        start = gap - before
+        if start - flank < time[0] or edge > time[-1]:
+            raise BenchError(f"the edge at {edge * 1e6:.6g} us lies too near the end of the record")
+        if not edge - before < gap <= edge:
+            raise BenchError(f"the gap before the edge at {edge * 1e6:.6g} us does not start inside its window")
+        steady = integral(time, current, start - flank, start) / flank
+        held = capacitance * (np.interp(edge, time, node) - np.interp(start, time, node))
+        charges.append(integral(time, current, start, edge) - steady * (edge - start) + held)
+    return float(np.mean(charges))
+
+
+def out_current(tran, params):
+    """Current into out that the model's second stage, cc, rz and rf do not account for."""
+    out = tran["out"] - tran["ref"]
+    o1 = tran["o1"] - tran["o1"].mean()
+    into_rz = (tran["cx"] - tran["out"]) / params["rz"]
+    return (params["cl"] * np.gradient(out, tran["scale"]) + params["gm6"] * o1 + params["gm6"] / params["a2"] * out
+            - into_rz + (tran["out"] - tran["fb"]) / params["rf"])
+
+
+def fb_coupling(time, current, fb, edges, gaps, before=COUPLING_BEFORE, after=COUPLING_AFTER):
+    """c8 and gm8 of current = c8 d(fb)/dt - gm8 (fb - fb before the gap), over every edge's window.
+
+    Each window runs from before the other phase opens to after the edge, and each holds a
+    constant of its own for the steady current. The points are weighted by their time step.
+    """
+    if len(edges) == 0 or len(gaps) != len(edges):
+        raise BenchError("every edge needs the start of its gap")
+    slope = np.gradient(fb, time)
+    step = np.gradient(time)
+    blocks, rights = [], []
+    for index, (gap, edge) in enumerate(zip(gaps, edges)):
+        inside = (time >= gap - before) & (time <= edge + after)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"the edge at {edge * 1e6:.6g} us holds too few points for fb's coupling")
+        constants = np.zeros((np.count_nonzero(inside), len(edges)))
+        constants[:, index] = 1
+        excursion = fb[inside] - np.interp(gap - before, time, fb)
+        weight = np.sqrt(step[inside])[:, None]
+        blocks.append(np.column_stack([slope[inside], -excursion, constants]) * weight)
+        rights.append(current[inside] * weight[:, 0])
+    matrix, right = np.vstack(blocks), np.concatenate(rights)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise BenchError("fb does not move at the edges, so its coupling to out is not defined")
+    solution = np.linalg.lstsq(matrix, right, rcond=None)[0]
+    return float(solution[0]), float(solution[1])
+
+
 def o1_packet(time, current, edges, gaps, params, phase):
     """Charge into o1 at a phase's edges that the model's own pair current does not carry.
 
@@ -659,6 +725,14 @@ def measure(directory, vdd, loop):
     params["q_o1_ph1"] = o1_packet(time, into_o1, rises1, gap_starts(rises1, falls2), params, "ph1")
     params["q_o1_ph2"] = o1_packet(time, into_o1, rises2, gap_starts(rises2, falls1), params, "ph2")
 
+    # fb's packet as the gap opens, and its coupling to out
+    fb = tran["fb"] - tran["ref"]
+    gaps1, gaps2 = gap_starts(rises1, falls2), gap_starts(rises2, falls1)
+    params["q_fb_open_ph1"] = opening_charge(time, into_network, fb, params["cn"], rises1, gaps1)
+    params["q_fb_open_ph2"] = opening_charge(time, into_network, fb, params["cn"], rises2, gaps2)
+    params["c8"], params["gm8"] = fb_coupling(time, out_current(tran, params), fb, np.concatenate([rises1, rises2]),
+                                              np.concatenate([gaps1, gaps2]))
+
     sampler = read_table(Path(directory, "sampler.txt"), list(SAMPLER), False)
     params["k_s"], params["t_release"] = sampler_figures(sampler, vdd / 2, SAMPLER_FROM, SAMPLER_END)
     params["i3_chop"], params["i3_fixed"] = gm3_offset(sampler, params["gm3"], params["cint"], vdd / 2,
@@ -712,6 +786,10 @@ def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
         "q_fb_ph2_fc": params["q_fb_ph2"] * 1e15,
         "q_o1_ph1_fc": params["q_o1_ph1"] * 1e15,
         "q_o1_ph2_fc": params["q_o1_ph2"] * 1e15,
+        "q_fb_open_ph1_fc": params["q_fb_open_ph1"] * 1e15,
+        "q_fb_open_ph2_fc": params["q_fb_open_ph2"] * 1e15,
+        "c8_ff": params["c8"] * 1e15,
+        "gm8_us": params["gm8"] * 1e6,
         "loop": params["loop"],
         "k_s": params["k_s"],
         "gm3_us": params["gm3"] * 1e6,

@@ -39,8 +39,10 @@ The chopper sign c is +1 in ph1, -1 in ph2 and 0 in the gaps.
      - c1 dv1/dt = io1 - (gm1/a1) v1 - ic, with ic = (v1 - vcc - vout)/rz, and steps by q_o1_ph1/c1 or q_o1_ph2/c1 when the phase is asserted
    * - across cc (vcc)
      - cc dvcc/dt = ic
+   * - fb's excursion (vk)
+     - settles to 0 with tau = (rf || rg) cn, steps by q_fb_open_ph1/cn when ph2 opens and by (q_fb_ph1 - q_fb_open_ph1)/cn when ph1 is asserted, and the same for ph2
    * - out (vout)
-     - cl dvout/dt = -gm6 v1 - (gm6/a2) vout + ic - (vout - vn)/rf
+     - cl dvout/dt = -gm6 v1 - (gm6/a2) vout + ic - (vout - vn)/rf + c8 dvk/dt - gm8 vk
    * - gm3's gate (vga)
      - k_s (vout - vout at the end of ph2) in ph1, k_s (vout - vout at the end of ph1) in ph2, held in the gaps
    * - cp (vcp)
@@ -65,6 +67,14 @@ reverses with the phase, i3_chop, and a small rest that it does not, i3_fixed.
 i3_chop leaves a triangle on cp at the chop frequency, and gm4 turns it into a
 triangular current at o1 that cc integrates into an arc over each phase. With
 the chopped triangle cancelled, that arc is most of the ripple at rrl high.
+
+Most of fb's packet arrives as the other phase opens, about -55 fC, and
+nearly all of it returns as the phase closes. The pair's gates are held in
+the gap, so vn keeps only the net packet at the closing edge. The sink
+cascode of the second stage has its gates on fb, though, and fb's excursion
+reaches out through it as a spike about 2 ns wide. vk carries that excursion
+for the coupling alone, so the pair and the offset see the same packets as
+before.
 
 Parameters
 ----------
@@ -157,6 +167,14 @@ ac ratios and from test currents, never from device parameters.
      - release of cp after the clock's first edge
      - s
      - from the first rise of ph1 to the fall of rst at vdd/2 in the second transient
+   * - q_fb_open_ph1, q_fb_open_ph2
+     - charge into fb as the other phase opens, before the phase is asserted
+     - C
+     - current from fb into rf and rg integrated from 30 ns before the other phase's fall at vdd/2 to the phase's edge, less the mean current of the 200 ns before, plus cn times the change of v(fb) over the same span, mean over the ten edges of the window
+   * - c8, gm8
+     - coupling of fb's excursion to out
+     - F, S
+     - least squares over every edge's span from 3 ns before the gap to 30 ns after the edge, of the current into out that the model's second stage, rz and rf do not carry (cl dv(out)/dt + gm6 v(o1) + (gm6/a2) v(out) less the current of rz, plus that of rf) against dv(fb)/dt and the change of v(fb) from the span's start, with a constant for each span
    * - i3_chop, i3_fixed
      - current into cp that gm3's input does not account for, the part that reverses with the phase and the rest
      - A
@@ -164,7 +182,7 @@ ac ratios and from test currents, never from device parameters.
    * - dt
      - model step
      - s
-     - 0.5 ns
+     - 0.5 ns, see the comparison at rrl high for how the spike depends on it
 
 The window from 30 ns before the edge holds the opening of the other phase's
 switches, so each packet is the net charge of one gap.
@@ -299,6 +317,9 @@ that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
    * - 2
      - gm3's offset current into cp, i3_chop and i3_fixed, measured in the second transient
      - ripple error 23.4 and 37.1 % at rrl high, 7.78 and 5.08 % at rrl low
+   * - 3
+     - as 2, with fb's packet split at the opening of the gap and its excursion coupled to out through c8 and gm8, measured in the chopped transient
+     - ripple error 8.06 and 16.9 % at rrl high, 0.12 and 0.24 % at rrl low
 
 Without KLU the whole run of both samples at both levels of rrl takes about
 two minutes with ``-j 2``. The runs of this table from attempt 2 on were made
@@ -320,6 +341,29 @@ and 0.898 mVpp against the same 1.773 and 1.428 mVpp. Outside the first
 change, since cp is held there. What remains at rrl high is a narrow spike at
 the opening of each phase's switches, about 0.5 mV deep and 2 ns wide, which
 sets the transistors' negative peak and which the model lacks.
+
+That spike follows fb, which falls by about 33 mV as the other phase's
+switches open and recovers within a few ns, and not o1, whose step of about
+0.9 mV could not move out by 0.5 mV through cc, rz or m6. The sink cascode's
+gates sit on fb, and the current into out that the second stage, rz and rf
+do not carry follows 0.2 pF times dv(fb)/dt less 56 uS times fb's change,
+with r squared near 0.9. Attempt 3 models that path. It measured
+q_fb_open_ph1 and q_fb_open_ph2 at -55.3 and -54.8 fC on sample 1 and -56.3
+and -50.0 fC on sample 2 at rrl high, c8 at 200.2 and 202.7 fF and gm8 at
+56.8 and 54.8 uS. At rrl high the model gave 1.631 and 1.187 mVpp against the
+same 1.773 and 1.428 mVpp, so both samples meet the model_ripple_rrl row's
+20 %. At rrl low it gave 8.31 and 10.48 mVpp against 8.32 and 10.50 mVpp,
+errors of 0.12 and 0.24 %, since the same spike set the peak there. The 250
+kHz component at rrl high is still off by 51 and 17 %, and the offsets at rrl
+high by -3.4 and -0.4 uV.
+
+The spike is a few model steps wide, and the model's figure depends on the
+step. On the records of attempt 3, a step and record step of 1, 0.5 and
+0.25 ns gave errors of 13.1, 8.06 and 4.80 % on sample 1 at rrl high and
+23.4, 16.9 and 12.7 % on sample 2. At rrl low they gave 2.69, 0.12 and 1.41 %
+and 2.15, 0.24 and 1.03 %. The model puts fb's packet in at one step and its
+first step already takes the decay with it, so a longer step cuts the
+spike's peak. The bench keeps 0.5 ns.
 
 The loop's parameters of the rrl-low runs were k_s 0.960 and 0.951, gm3
 1.208 and 1.204 uS, cint 2.818 and 2.818 pF, gm4 15.21 and 15.33 uS and

@@ -25,6 +25,9 @@ module chopamp_model (
   // charge packet at each input and at o1 when a phase's switches close
   real q_inp_ph1, q_inp_ph2, q_fb_ph1, q_fb_ph2, q_o1_ph1, q_o1_ph2;
 
+  // fb's share of the packet as the other phase opens, and its coupling to out through the sink cascode
+  real q_fb_open_ph1, q_fb_open_ph2, c8, gm8;
+
   // ripple-reduction loop: enable, sampler attenuation, gm3, integrator, correction pair, release
   real loop, k_s, gm3, cint, gm4, t_release;
 
@@ -41,6 +44,7 @@ module chopamp_model (
   real ip;              // pair output current after the first-stage pole
   real v1;              // o1
   real vcc;             // across cc
+  real vk, vk_last;     // fb's excursion from its packets, for the coupling to out
   real io1, ic;
   real chop;            // +1 in ph1, -1 in ph2, 0 in the gaps
   real vcp;             // cp - cn
@@ -82,6 +86,10 @@ module chopamp_model (
     q_fb_ph2  = required("q_fb_ph2");
     q_o1_ph1  = required("q_o1_ph1");
     q_o1_ph2  = required("q_o1_ph2");
+    q_fb_open_ph1 = required("q_fb_open_ph1");
+    q_fb_open_ph2 = required("q_fb_open_ph2");
+    c8        = required("c8");
+    gm8       = required("gm8");
     loop      = required("loop");
     k_s       = required("k_s");
     gm3       = required("gm3");
@@ -110,6 +118,7 @@ module chopamp_model (
     step = 0;
 
     vp = 0; vn = 0; vg = 0; ip = 0; v1 = 0; vcc = 0; vout = 0;
+    vk = 0; vk_last = 0;
     vcp = 0; vga = 0; out_held_ph1 = 0; out_held_ph2 = 0; reset = 1;
     ph1 = 0; ph2 = 0; chop = 0;
   end
@@ -138,6 +147,13 @@ module chopamp_model (
     ph1 = (phase_step >= gap_steps) && (phase_step < ph1_end_steps);
     ph2 = (phase_step >= ph1_end_steps + gap_steps);
     chop = ph1 ? 1.0 : (ph2 ? -1.0 : 0.0);
+
+    // fb's excursion opens with the gap and closes with the phase
+    vk_last = vk;
+    if (!ph2 && ph2_last) vk += q_fb_open_ph1 / cn;
+    if (!ph1 && ph1_last) vk += q_fb_open_ph2 / cn;
+    if (ph1 && !ph1_last) vk += (q_fb_ph1 - q_fb_open_ph1) / cn;
+    if (ph2 && !ph2_last) vk += (q_fb_ph2 - q_fb_open_ph2) / cn;
 
     // charge from the input switches and the demodulator as they close
     if (ph1 && !ph1_last) begin
@@ -171,6 +187,7 @@ module chopamp_model (
     vn_mean = settle_mean(vn, vout * rg / (rf + rg), rn * cn);
     vp = settle(vp, vsig, rs * cp);
     vn = settle(vn, vout * rg / (rf + rg), rn * cn);
+    vk = settle(vk, 0.0, rn * cn);
 
     // input chopper, gates held in the gaps
     if (chop != 0)
@@ -186,7 +203,7 @@ module chopamp_model (
     ic = (v1 - vcc - vout) / rz;
     v1 += dt / c1 * (io1 - gm1 / a1 * v1 - ic);
     vcc += dt / cc * ic;
-    vout += dt / cl * (-gm6 * v1 - gm6 / a2 * vout + ic - (vout - vn) / rf);
+    vout += dt / cl * (-gm6 * v1 - gm6 / a2 * vout + ic - (vout - vn) / rf + c8 * (vk - vk_last) / dt - gm8 * vk);
   end
 
 endmodule

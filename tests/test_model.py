@@ -468,6 +468,77 @@ def test_o1_current_counts_cc_and_the_conductance():
     assert current == pytest.approx(expected, rel=1e-9, abs=1e-15)
 
 
+# fb as the gap opens, and its coupling to out
+
+def fb_record(open_charges, close_charges, tau=2.3e-9, capacitance=2.3e-12, steady=3e-9, step=0.1e-9):
+    """fb behind tau/capacitance with a charge as each gap opens and another at each edge, and a steady current."""
+    rises1, rises2, falls = chopped_clock()
+    time = np.arange(80e-6 - 2e-6, 120e-6, step)
+    node = np.zeros_like(time)
+    for edges, opening, closing in ((rises1, open_charges[0], close_charges[0]),
+                                    (rises2, open_charges[1], close_charges[1])):
+        for gap, edge in zip(model.gap_starts(edges[edges > 79e-6], falls), edges[edges > 79e-6]):
+            for moment, charge in ((gap, opening), (edge, closing)):
+                after = time >= moment
+                node[after] += charge / capacitance * np.exp(-(time[after] - moment) / tau)
+    current = node * capacitance / tau + steady
+    return time, current, node, rises1, rises2, falls
+
+
+@pytest.mark.parametrize("open_charges", [(-55e-15, -50e-15), (-50e-15, -55e-15), (40e-15, 30e-15)])
+def test_opening_charge_of_each_phase(open_charges):
+    time, current, node, rises1, rises2, falls = fb_record(open_charges, (50e-15, 52e-15))
+    for edges, charge in ((window_edges(rises1), open_charges[0]), (window_edges(rises2), open_charges[1])):
+        measured = model.opening_charge(time, current, node, 2.3e-12, edges, model.gap_starts(edges, falls))
+        assert measured == pytest.approx(charge, rel=2e-3)
+
+
+def test_opening_charge_fails_without_edges_or_with_a_gap_outside_its_window():
+    time, current, node, rises1, _, falls = fb_record((-55e-15, -50e-15), (50e-15, 52e-15))
+    edges = window_edges(rises1)
+    with pytest.raises(model.BenchError):
+        model.opening_charge(time, current, node, 2.3e-12, edges[:0], edges[:0])
+    with pytest.raises(model.BenchError):
+        model.opening_charge(time, current, node, 2.3e-12, edges, edges - 100e-9)
+    with pytest.raises(model.BenchError):
+        model.opening_charge(time, current, node, 2.3e-12, edges, model.gap_starts(edges, falls)[:-1])
+
+
+@pytest.mark.parametrize("c8, gm8", [(200e-15, 56e-6), (-150e-15, 20e-6)])
+def test_fb_coupling_known_answer(c8, gm8):
+    time, _, node, rises1, rises2, falls = fb_record((-55e-15, -50e-15), (50e-15, 52e-15))
+    edges = np.concatenate([window_edges(rises1), window_edges(rises2)])
+    gaps = model.gap_starts(edges, falls)
+    # a steady current of its own in each window
+    steady = 1e-8 * np.sin(time / 3e-6)
+    current = c8 * np.gradient(node, time) - gm8 * node + steady
+    measured = model.fb_coupling(time, current, node, edges, gaps)
+    assert measured[0] == pytest.approx(c8, rel=0.02)
+    assert measured[1] == pytest.approx(gm8, rel=0.02)
+
+
+def test_fb_coupling_fails_on_a_still_fb_or_missing_gaps():
+    time, _, node, rises1, _, falls = fb_record((-55e-15, -50e-15), (50e-15, 52e-15))
+    edges = window_edges(rises1)
+    gaps = model.gap_starts(edges, falls)
+    with pytest.raises(model.BenchError, match="does not move"):
+        model.fb_coupling(time, np.zeros_like(time), np.zeros_like(time), edges, gaps)
+    with pytest.raises(model.BenchError):
+        model.fb_coupling(time, np.zeros_like(time), node, edges, gaps[:-1])
+
+
+def test_out_current_counts_the_second_stage_rz_and_rf():
+    time = np.linspace(0, 1e-6, 1001)
+    params = {"cl": 10e-12, "gm6": 250e-6, "a2": 500.0, "rz": 10e3, "rf": 100e3}
+    zeros = np.zeros_like(time)
+    tran = {"scale": time, "out": 1e-3 * time / 1e-6, "ref": zeros, "o1": zeros, "fb": zeros,
+            "cx": np.full_like(time, 2e-3)}
+    current = model.out_current(tran, params)
+    # 10 nA into cl, 0.5 uS on out, 200 nA in from rz, and out's own share into rf
+    expected = 10e-9 + 0.5e-6 * tran["out"] - (2e-3 - tran["out"]) / 10e3 + tran["out"] / 100e3
+    assert current == pytest.approx(expected, rel=1e-9, abs=1e-15)
+
+
 # sampler and loop level
 
 def sampler_record(attenuation, release, first=1e-6, gap=6e-9, step=1e-9, end=28e-6):

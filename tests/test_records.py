@@ -381,6 +381,20 @@ def test_gm3_offset_leaves_a_ripple_only_with_the_loop(tmp_path, monkeypatch, mo
     assert ripple[1, 40e-9] == pytest.approx(2 * ripple[1, 20e-9], rel=0.02)
 
 
+def test_fb_packet_as_the_gap_opens_reaches_out_only_through_c8(tmp_path, monkeypatch, model_bench):
+    ripple = {}
+    for c8, opening in ((0.0, -50e-15), (0.2e-12, -50e-15), (0.2e-12, 50e-15), (0.4e-12, -50e-15)):
+        _, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, cn=2e-12, c8=c8, gm8=0.0,
+                                     q_fb_open_ph1=opening, q_fb_open_ph2=opening)
+        ripple[c8, opening] = figures["ripple_mvpp"]
+    # fb's excursion of q/cn, divided by cl over c8, less what it loses in its first step
+    reach = 0.2e-12 * 50e-15 / (2e-12 * 10e-12) * 1e3
+    assert ripple[0.0, -50e-15] < 1e-3
+    assert 0.5 * reach < ripple[0.2e-12, -50e-15] < 1.5 * reach
+    assert ripple[0.2e-12, 50e-15] == pytest.approx(ripple[0.2e-12, -50e-15], rel=0.02)
+    assert ripple[0.4e-12, -50e-15] == pytest.approx(2 * ripple[0.2e-12, -50e-15], rel=0.02)
+
+
 def test_loop_level_other_than_0_or_1_stops_the_model(tmp_path, model_bench):
     params, _ = records.read_params(CASES / "records_params.txt")
     with pytest.raises(RecordError, match="failed"):
