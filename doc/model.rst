@@ -337,8 +337,8 @@ chop frequency, where the model's cp and output were nearly flat. Attempt 2
 gives the model gm3's offset current. It measured i3_chop at 5.75 and 2.72 nA
 and i3_fixed at 0.12 and -0.22 nA. The model's ripple at rrl high rose to 1.358
 and 0.898 mVpp against the same 1.773 and 1.428 mVpp. Outside the first
-150 ns after each edge, the model's arc then follows the transistors'. The rrl-low figures did not
-change, since cp is held there. What remains at rrl high is a narrow spike at
+150 ns after each edge, the model's arc then follows the transistors'. The
+rrl-low figures did not change, since cp is held there. What remains at rrl high is a narrow spike at
 the opening of each phase's switches, about 0.5 mV deep and 2 ns wide, which
 sets the transistors' negative peak and which the model lacks.
 
