@@ -29,18 +29,21 @@ xs2p x2 ph2b ga vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 * gm3
 * an nmos pair in weak inversion near 60 na a side, gm3 near 1.4 us. its output is demodulated like
 * the first stage's, so its offset and its mirror's become a ripple on cp that integrates to zero
-xm3a da ga s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3b db cn s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3a da ga s3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3b db cn s3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3t s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gm3 mirror
 * its sources sit on vm, one lvt threshold above cp, so the diode side follows cp within a few mV
 * wherever the loop has put it. the demodulator swaps da and db between the two, and any difference
 * between them would reach cp at every edge and through the devices' output conductance, with one sign
-xl3a da g3 vm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl3b db g3 vm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the halves are large because their mismatch moved g3 at every edge, and the charge that moved
+* it reached cp with the phase's sign, a square wave that the demodulator turned into offset:
+* 20 to 47 uV in some samples with w 16 l 4, and 4 to 7 uV in the same samples with w 64 l 16
+xl3a da g3 vm vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xl3b db g3 vm vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * the follower carries the tail current, twice the density of one mirror half on twice the width
-xfm vss cp vm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfm vss cp vm vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
 xfs vm pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gm3 demodulator

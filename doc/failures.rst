@@ -214,3 +214,17 @@ Deck parameter named after the loop's cell
 Every held-clock deck stopped with "Undefined parameter [rrl]" once the decks
 took a parameter rrl for the loop's enable, the same name as the subcircuit.
 The parameter is named loop.
+
+Offset from the mismatch of gm3's mirror
+----------------------------------------
+
+With the loop enabled, the offset of single mismatch samples moved by up to
+47 uV against the same samples with the loop disabled (tt, 1.8 V, 27 C, 20
+samples, extracted chop_stage), and the offset's sigma grew from about 6 to
+20 uV. Runs of one sample with each part of gm3 made large in turn showed the
+mirror as the cause. Its two halves take the diode side in turn, so their
+threshold mismatch moves g3 at every edge, and the charge that moves it reaches
+cp with the sign of the phase. That square wave on cp is demodulated by the
+first stage into a DC current at o1. Mirror halves of w 64 um and l 16 um,
+with the follower scaled alike, brought three such samples to within 4 to
+7 uV of their loop-disabled offset.
