@@ -251,6 +251,9 @@ limits and ``signoff/chop_stage.toml``.
      - gm3 runs from a copy of the bias unit and gm4 from the first stage's
        tail, so both follow the bias current, and the loop gain measured with
        0.3 uA of offset current is 0.36 at ss, 0.41 at tt and 0.54 at ff.
+       gm4 is about 15 uS at tt, above the plan's 10 uS, because a narrower
+       pair lost its range and its gain at ss. The noise rows at both
+       temperature ends bound what it adds.
      - ``ripple_settling`` (60 us at ss and ff), the loop-gain runs in
        ``doc/runs.rst``
    * - 30

@@ -234,10 +234,10 @@ run folder.
 ``make model-params`` copies those of the first tt sample to
 build/model/params_tt.txt for the long records.
 
-A sample at rrl low took about 13 minutes on one core, almost all of it the
-chopped transient (27,654 time points). The second transient, with the loop
-running, takes steps near 1 ns and 28,769 points for its 28 us. The model,
-its compilation and the reduction take 5 s.
+One sample, with both transients, takes about a minute on one core; the
+model, its compilation and the reduction take 5 s of it. The deck runs
+without KLU, which slowed its chopped transient from about 20 s to over five
+minutes.
 
 Comparison with the transistors
 -------------------------------
@@ -248,8 +248,9 @@ for rrl low and with ``--at loop=1`` added for rrl high, while chop_stage's
 layout is redrawn for the correction pair. The transistor figures therefore
 come from the schematics of every cell, chop_stage included, and the model
 figures from the model on the parameters of the same sample and run.
-signoff/chopamp.toml holds the model_ripple row (no ``at``, so rrl low) and no
-row at rrl high, so the rrl-high figures are the bench's printout only.
+At the time of these runs signoff/chopamp.toml held only the model_ripple row
+(no ``at``, so rrl low), so the rrl-high figures were the bench's printout.
+It now also holds model_ripple_rrl, the same figure at ``loop = 1``.
 
 .. list-table:: rrl low
    :header-rows: 1
@@ -294,13 +295,10 @@ smaller vos_chop of the two, and its triangle of 1.7 mVpp is no larger than
 the spike. A sample with a still smaller vos_chop would fail the row on the
 spike alone, although the model's 250 kHz component would agree.
 
-The comparison at rrl high is not met: no transistor figure exists for it.
-The run with ``--at loop=1`` stopped both samples at signoff's limit of 30
-minutes for a command bench, in the chopped transient, after the ac runs had
-finished. With the loop running, ngspice takes steps near 1 ns, as the second
-transient already showed. signoff/chopamp.toml gives the model bench no
-longer limit, so the rrl-high comparison needs either a row and bench entry
-with ``minutes`` raised or a faster transient. The model itself, on the
+The first run at rrl high stopped both samples at signoff's limit of 30
+minutes for a command bench, in the chopped transient. The cause was the KLU
+option of the deck, which the bench no longer sets. The attempts below bring
+the rrl-high comparison within the row's 20 %. The model itself, on the
 parameters of tt sample 1 at rrl low (the loop's parameters are measured in
 that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
 (``make ripple-settling``, model only).
