@@ -4,8 +4,8 @@
 * pmos reference
 * two copies of gm3's tail, so that the follower below carries the tail current and runs at the
 * density of gm3's mirror at every corner; copied at a fifth into each ramp
-xpbn1 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbn2 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbn1 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpbn2 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpbp pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sampler
@@ -27,11 +27,11 @@ xs2n x2 ph2 ga vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 xs2p x2 ph2b ga vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gm3
-* an nmos pair in weak inversion near 60 na a side, gm3 near 1.4 us. its output is demodulated like
+* an nmos pair in weak inversion near 90 na a side, gm3 near 2 us. its output is demodulated like
 * the first stage's, so its offset and its mirror's become a ripple on cp that integrates to zero
 xm3a da ga s3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3b db cn s3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3t s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3t s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * gm3 mirror
 * its sources sit on vm, one lvt threshold above cp, so the diode side follows cp within a few mV
@@ -59,7 +59,7 @@ xd4p da ph2b cp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 
 * integrator
 * about 3.5 pF of lvt gate, inverted at every cp the loop can reach. with gm3 it sets a
-* per-period loop gain near 0.5 at tt
+* per-period loop gain near 0.4 at tt and ss and 0.6 at ff
 xci1 vss cp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xci2 vss cp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=9 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -228,3 +228,15 @@ cp with the sign of the phase. That square wave on cp is demodulated by the
 first stage into a DC current at o1. Mirror halves of w 64 um and l 16 um,
 with the follower scaled alike, brought three such samples to within 4 to
 7 uV of their loop-disabled offset.
+
+Loop slowed by the large mirror
+-------------------------------
+
+The large mirror halves of gm3 put a time constant of several microseconds on
+g3, so only the output half of the pair's current difference reached cp within
+a phase, and the loop gain fell. With 0.3 uA injected at d1 (schematic, no
+mismatch) the ripple took 76 us after the clock's start to come within 1 mVpp
+of its final value at ss, against 60 us. gm3's tail, and the two copies that
+feed the follower, were made half as wide again, which brings that case to
+44 us at ss, 40 us at tt and 28 us at ff. Doubling them instead raised the
+final ripple at ss to 3.1 mVpp and made it ring for several periods at ff.

@@ -79,7 +79,12 @@ below). The table counts the runs of one ``signoff run signoff/chopamp.toml``.
      - offset
      - 10
 
-The 388 offset runs carry most of the CPU time.
+The 388 offset runs carry most of the CPU time. ``make check``, with pytest
+and both configurations, used CPUTIME s of user plus system CPU time (GNU time,
+printed by ``.ci/run``) on a clean clone of CPUCOMMIT on eight cores. The
+budget is 12,000 s, so that a build machine with two cores finishes within two
+hours. Before the loop, with two ngspice threads a run and neither KLU nor the
+80 ns step limit, the same command used 11,890 s.
 
 Recorded runs
 -------------
@@ -190,35 +195,41 @@ Solver and step limit with the loop enabled
 
 Loop gain of the ripple-reduction loop
    A copy of the offset bench with a 0.3 uA current source from d1 to ground,
-   the schematic of every cell and no mismatch, was run at tt, ss and ff. The
-   source is chopped by the demodulator as the pair's offset current is, and
-   gives 57 to 67 mVpp of ripple before the loop releases. The excess of each
-   period's ripple over its final value falls by the ratio below from one
-   period to the next, so the per-period loop gain is one less that ratio:
+   the schematic of every cell and no mismatch, was run at tt, ss and ff on
+   the final circuit. The source is chopped by the demodulator as the pair's
+   offset current is, and gives 57 to 67 mVpp of ripple before the loop
+   releases. The excess of each period's ripple over its final value falls by
+   the ratio below from one period to the next, so the per-period loop gain is
+   one less that ratio. At ff the excess rings once, as the plan's review
+   expected of a continuous integrator above a gain of about 0.6.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - Ratio per period
+        - Ratio per period, first periods
         - Loop gain
         - Final ripple
-        - Within 1 mVpp of final after
+        - Within 1 mVpp of final after the clock's start
       * - ss, 1.6 V, -40 C
-        - 0.62 to 0.66
-        - 0.36
-        - 2.0 mVpp
-        - 41 us
+        - 0.61 to 0.64
+        - 0.37
+        - 2.7 mVpp
+        - 44 us
       * - tt, 1.8 V, 27 C
-        - 0.57 to 0.60
+        - 0.55 to 0.63
         - 0.41
-        - 1.1 mVpp
-        - 37 us
-      * - ff, 1.98 V, 85 C
-        - 0.39 to 0.47
-        - 0.54
         - 1.3 mVpp
-        - 29 us
+        - 40 us
+      * - ff, 1.98 V, 85 C
+        - 0.30 to 0.44
+        - 0.63
+        - 1.5 mVpp
+        - 28 us
+
+   With gm3's tail a third smaller the same case needed 76 us at ss, and with
+   it a third larger the ripple at ff rang for several periods (recorded in
+   the design failures).
 
 Clock loss and return
    A copy of the clockstop bench whose clock is held high from 20 to 40 us
@@ -227,6 +238,14 @@ Clock loss and return
    (tt), 12.3 us (ss) and 5.2 us (ff) after the clock stopped, and fell
    7.0 us (tt), 10.9 us (ss) and 4.5 us (ff) after it returned, so the loop
    restarts on a clock that has run for at least a whole period.
+
+Ripple with the loop disabled and enabled
+   ``make ripple-modes`` runs the offset bench at tt, 1.8 V, 27 C on the same
+   20 mismatch samples with the loop disabled and enabled (extracted
+   chop_stage, commit 98105ed). The ripple, |mean| + 3 sigma, is 32.6 mVpp
+   disabled and 1.70 mVpp enabled, 19 times less (25.7 dB). The offset's
+   sigma is 6.6 uV disabled and 6.9 uV enabled, with means of 11.7 and
+   11.7 uV.
 
 Slow supply ramp
    A copy of the startup bench with a 1 ms ramp to 1.6 V and a 1.2 ms record

@@ -51,8 +51,14 @@ the clock returns.
 
 | Mode | rrl | Output ripple | Notes |
 |---|---|---|---|
-| chopped | low | gm1 Vos1 / (2 fchop Cc), 30 to 40 mVpp for a 3 sigma offset | the amplifier as signed off before the loop |
-| ripple-reduced | high | about the demodulator's edge spike, 1 to 3 mVpp | settles within about 50 us of the clock's start |
+| chopped | low | gm1 Vos1 / (2 fchop Cc), 32.6 mVpp | the amplifier as signed off before the loop |
+| ripple-reduced | high | 1.70 mVpp, 19 times less | settles within 32 us of the clock's start at ss and ff |
+
+The ripple figures are |mean| + 3 sigma over 20 mismatch samples at tt,
+1.8 V, 27 C, from `make ripple-modes` (extracted chop_stage), and the
+settling figure is the worst of five samples at ss and at ff from the
+sign-off run below. Disabling the loop moved the offset's sigma from 6.9 to
+6.6 uV in the same samples.
 
 The first stage, chop_stage, is drawn by `layout/chop_stage.py` and every row
 of the amplifier is simulated on its extracted netlist. The input chopper and
@@ -66,51 +72,61 @@ checkerboard. The core measures 53.7 um by 69.4 um (3,727 um2).
 ## Results
 
 All figures come from `signoff run` on both configurations in `.ci/run` on a
-clean clone on 2026-12-25. In `signoff/chopamp.toml` chop_stage is simulated
-from its extracted layout (capacitance only) and stage2, bias, clkgen and fbnet
-from their schematics with estimated wire loads, so the Source column says
-"extracted" for these rows. signoff's own table labels them "met on the
-schematic", because not every cell is extracted. Each figure is the worst case
-over the row's corners and points. The offset and ripple rows give
-|mean| + 3 sigma over 20 fixed-seed mismatch samples, and the gain mismatch
-row the range of its 20 samples. The datasheet (`doc/datasheet.rst`) gives
-the minimum, typical and maximum of every row.
+clean clone of commit 98105ed on 2026-12-25, with the ripple-reduction loop
+enabled (rrl high) unless a row says otherwise. In `signoff/chopamp.toml`
+chop_stage is simulated from its extracted layout (capacitance only) and
+stage2, bias, clkgen, fbnet and rrl from their schematics with estimated wire
+loads, so the Source column says "extracted" for these rows. signoff's own
+table labels them "met on the schematic", because not every cell is
+extracted. Each figure is the worst case over the row's corners and points.
+The offset and ripple rows give |mean| + 3 sigma over 20 fixed-seed mismatch
+samples, and the gain mismatch row the range of its 20 samples. The datasheet
+(`doc/datasheet.rst`) gives the minimum, typical and maximum of every row.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset, chopping | within +/-100 uV | -22.9 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
-| residual offset at vcm 0.72 V | within +/-100 uV | 45.8 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
-| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -29.8 uV | ss, 1.6 V, -40 C, 50.3 % | extracted, 20 samples |
-| offset with clocks frozen (reported) | none | -1.90 mV | tt, 1.6 V, -40 C | extracted, 20 samples |
-| closed-loop gain, typical | 38.8 to 40.2 dB | 39.76 to 39.78 dB | tt, vcm 0.72 and 0.90 V | extracted |
-| closed-loop gain, every corner | 38.8 to 40.2 dB | 39.75 to 39.78 dB | all | extracted |
-| closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.67 to 39.87 dB | tt, vcm 0.90 V | extracted, 20 samples |
-| -3 dB bandwidth | 10 kHz or more | 12.32 kHz | ss | extracted |
-| loop phase margin | 60 deg or more | 91.1 deg | ff | extracted |
-| unity-gain phase margin (stretch) | 50 deg or more | 54.1 deg | ff | extracted |
-| white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 23.3 nV/rtHz | ff | extracted |
-| bias start-up from a 10 us ramp | 20 us or less | 12.9 us | ss, 1.6 V | extracted |
-| supply current | 120 uA or less | 63.7 uA | tt | extracted |
-| output ripple (stretch) | 60 mVpp or less | 33.7 mVpp | tt | extracted, 20 samples |
-| model ripple against transistors | 20 % or less | 8.57 % (model 8.47, transistors 9.27 mVpp) | tt, sample 1 | model against extracted, 2 samples |
-| chop_stage area (reported) | none | 3,497 um2 | drawn core | layout |
-| first-stage gain A1 | 42 dB or more | 43.2 dB | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| pair VDS - VDSsat | 50 mV or more | 312 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| tail VDS - VDSsat | 50 mV or more | 78 mV | ff, 1.6 V, 85 C, vcm 0.72 V | extracted |
+| residual offset, chopping | within +/-100 uV | -26.3 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
+| residual offset at vcm 0.72 V | within +/-100 uV | 51.2 uV | tt, 1.6 V, -40 C | extracted, 20 samples |
+| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -27.2 uV | ss, 1.6 V, -40 C, 49.7 % | extracted, 20 samples |
+| residual offset, loop disabled | within +/-100 uV | -28.9 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
+| offset with clocks frozen (reported) | none | -1.80 mV | tt, 1.6 V, -40 C | extracted, 20 samples |
+| closed-loop gain, typical | 38.8 to 40.2 dB | 39.76 to 39.77 dB | tt, vcm 0.72 and 0.90 V | extracted |
+| closed-loop gain, every corner | 38.8 to 40.2 dB | 39.74 to 39.77 dB | all | extracted |
+| closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.72 to 39.89 dB | tt, vcm 0.90 V | extracted, 20 samples |
+| closed-loop gain 40 us after the clock stops | 38.8 to 40.2 dB | 39.78 to 39.79 dB | all | extracted |
+| -3 dB bandwidth | 10 kHz or more | 12.70 kHz | ss | extracted |
+| -3 dB bandwidth at -40 and 85 C | 10 kHz or more | 12.31 kHz | ss, 85 C | extracted |
+| loop phase margin, also at -40 and 85 C | 60 deg or more | 91.2 deg | ff, 85 C | extracted |
+| unity-gain phase margin (stretch) | 50 deg or more | 54.9 deg | ff | extracted |
+| white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 23.9 nV/rtHz | ff | extracted |
+| the same at -40 and 85 C | 30 nV/rtHz or less | 27.9 nV/rtHz | ss, 85 C | extracted |
+| bias start-up from a 10 us ramp | 20 us or less | 13.2 us | ss, 1.6 V | extracted |
+| supply current | 120 uA or less | 71.5 uA | tt | extracted |
+| output ripple (stretch) and residual ripple | 60 and 3 mVpp or less | 1.70 mVpp | tt | extracted, 20 samples |
+| ripple settling after the clock starts | 60 us or less | 32 us | ss, sample 1 | extracted, 5 samples at ss and ff |
+| model ripple against transistors, loop disabled | 20 % or less | 0.53 % | tt, sample 2 | model against extracted, 2 samples |
+| model ripple against transistors, loop enabled | 20 % or less | RRLMODEL | tt | model against extracted, 2 samples |
+| chop_stage area (reported) | none | 3,727 um2 | drawn core | layout |
+| first-stage gain A1 | 42 dB or more | 42.5 dB | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| pair VDS - VDSsat | 50 mV or more | 298 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| tail VDS - VDSsat | 50 mV or more | 76 mV | ff, 1.6 V, 85 C, vcm 0.72 V | extracted |
 | switch on-resistance, both choppers | 2 kOhm or less | 1.61 kOhm | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| v(o1) - v(g), no mismatch | within +/-0.5 mV | -0.39 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| clock non-overlap | 3 to 10 ns | 4.19 to 8.07 ns | ff to ss | extracted |
+| v(o1) - v(g), clock held, no mismatch | within +/-0.5 mV | -0.43 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| v(o1) - v(g), chopped, loop running, no mismatch | within +/-0.5 mV | -0.41 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
+| clock non-overlap | 3 to 10 ns | 4.19 to 8.08 ns | ff to ss | extracted |
 | phase-to-complement skew | 1 ns or less | 0.16 ns | ff | extracted |
-| phase-line coupling, g1 against g2 and d1 against d2 | 0.2 fF or less | 0.00 fF | drawn core | extracted capacitors |
+| phase-line and correction-gate coupling, g1 against g2 and d1 against d2 | 0.2 fF or less | 0.02 fF | drawn core | extracted capacitors |
 
-The offset rows at 0.72 V and at the duty-cycle ends, the gain mismatch row and
-the last eight rows are the project's own, on the design budgets. The last two
-and the area come from `signoff/chop_stage.toml`, which also passes Magic and
-KLayout DRC with zero errors and netgen LVS. The two planted circuit faults
-(start-up branch disconnected, one bias multiplier unit on vbn) and the
-planted layout fault (one demodulator via left out) are each caught by the row
-they aim at. The pending list (`signoff/pending`) is empty, and both runs end
-in SIGNOFF PASS. `make check` took 1157 s in that run.
+The offset rows at 0.72 V, at the duty-cycle ends and with the loop disabled,
+the gain mismatch and clock-stop rows, the ripple-reduction rows, the rows at
+both temperature ends and the last ten rows are the project's own. The last
+two and the area come from `signoff/chop_stage.toml`, which also passes Magic
+and KLayout DRC with zero errors and netgen LVS. The three planted circuit
+faults (start-up branch disconnected, one bias multiplier unit on vbn, the
+correction pair's gates crossed) and the planted layout fault (one
+demodulator via left out) are each caught by the row they aim at.
+`make check` used 10,999 s of user plus system CPU time (GNU time) on eight
+cores in that run. RESULTSTAIL
 
 ## Ports
 
