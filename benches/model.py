@@ -45,9 +45,13 @@ F_HIGH = 10e6
 COUPLING_BEFORE = 3e-9
 COUPLING_AFTER = 30e-9
 
-# sampler run after the chopped transient, loop enabled: its phases from SAMPLER_FROM to SAMPLER_END
-SAMPLER_END = 28e-6
+# sampler run after the chopped transient, loop enabled: k_s over its phases from SAMPLER_FROM to
+# SAMPLER_TO. gm3's mirror settles over tens of us, so gm3's offset is taken after the loop has
+# settled, over the phases from OFFSET_FROM to SAMPLER_END
 SAMPLER_FROM = 12e-6
+SAMPLER_TO = 28e-6
+OFFSET_FROM = 60e-6
+SAMPLER_END = 88e-6
 
 # edge window: from before the other phase opens to after both inputs have settled
 EDGE_BEFORE = 30e-9
@@ -734,9 +738,9 @@ def measure(directory, vdd, loop):
                                               np.concatenate([gaps1, gaps2]))
 
     sampler = read_table(Path(directory, "sampler.txt"), list(SAMPLER), False)
-    params["k_s"], params["t_release"] = sampler_figures(sampler, vdd / 2, SAMPLER_FROM, SAMPLER_END)
+    params["k_s"], params["t_release"] = sampler_figures(sampler, vdd / 2, SAMPLER_FROM, SAMPLER_TO)
     params["i3_chop"], params["i3_fixed"] = gm3_offset(sampler, params["gm3"], params["cint"], vdd / 2,
-                                                       SAMPLER_FROM, SAMPLER_END)
+                                                       OFFSET_FROM, SAMPLER_END)
 
     for name, low, high in (("gm1", 1e-6, 1e-2), ("gm6", 1e-6, 1e-1), ("a1", 1, 1e6), ("a2", 1, 1e6),
                             ("cc", 1e-13, 1e-9), ("rz", 1e2, 1e6), ("c1", 1e-15, 1e-9), ("cl", 1e-12, 1e-9),

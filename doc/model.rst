@@ -178,7 +178,7 @@ ac ratios and from test currents, never from device parameters.
    * - i3_chop, i3_fixed
      - current into cp that gm3's input does not account for, the part that reverses with the phase and the rest
      - A
-     - over the same middles of the phases as k_s, cint times the slope of v(cp) less gm3 (v(ga) - v(ref)) with the phase's sign, half the difference and half the sum of the ph1 and ph2 means
+     - over the middles of the phases from 60 to 88 us of the second transient, after the loop has settled, cint times the slope of v(cp) less gm3 (v(ga) - v(ref)) with the phase's sign, half the difference and half the sum of the ph1 and ph2 means
    * - dt
      - model step
      - s
@@ -212,7 +212,7 @@ about fifteen times, and it runs, in order:
 #. ph1 held: operating point, then seven ac runs (vsig and the six test currents) from 10 Hz to 10 MHz
 #. ph2 held: the same
 #. the chopped transient of the offset bench (tran 10n 120u 0 20n, reltol 1e-4)
-#. rrl high, a second transient of 28 us for the sampler, the release and gm3's offset
+#. rrl high, a second transient of 88 us for the sampler, the release and gm3's offset
 
 The held clock leaves the loop in reset, so cp and ga sit at cn through the
 reset switches in the ac runs. The test currents into them see those switches,
@@ -318,9 +318,16 @@ that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
    * - 3
      - as 2, with fb's packet split at the opening of the gap and its excursion coupled to out through c8 and gm8, measured in the chopped transient
      - ripple error 8.06 and 16.9 % at rrl high, 0.12 and 0.24 % at rrl low
+   * - 4
+     - as 3, on the gm3 mirror of w 64 l 16 and its follower of w 128 l 16
+     - ripple error 215 and 254 % at rrl high, 0.42 and 0.53 % at rrl low
+   * - 5
+     - as 4, with the second transient 88 us long and gm3's offset taken from 60 us on, after the loop has settled
+     - ripple error 9.32 and 20.3 % at rrl high, 0.42 and 0.53 % at rrl low
 
 Without KLU the whole run of both samples at both levels of rrl takes about
-two minutes with ``-j 2``. The runs of this table from attempt 2 on were made
+two minutes with ``-j 2``, and about three with the second transient of
+88 us. The runs of this table from attempt 2 on were made
 with ``signoff sim signoff/chopamp.toml model --corner tt --samples 2 --at
 loop=0,1 -j 2 --out build/model-sim``, so the transistor figures come from
 chop_stage's extracted layout and the schematics of the other cells. With the
@@ -362,6 +369,30 @@ step. On the records of attempt 3, a step and record step of 1, 0.5 and
 and 2.15, 0.24 and 1.03 %. The model puts fb's packet in at one step and its
 first step already takes the decay with it, so a longer step cuts the
 spike's peak. The bench keeps 0.5 ns.
+
+Attempts 4 and 5 were run with the same command, attempt 5 with ``--out
+build/model-sim-a1``, on chop_stage's extracted layout. The larger mirror was
+made because its mismatch turned into offset through cp. In attempt 4 the
+transistors' ripple at rrl high fell to 0.880 and 0.909 mVpp, and the model
+gave 2.770 and 3.219 mVpp. The model kept a triangle of 0.85 and 1.03 mV at
+250 kHz where the transistors have 0.045 and 0.043 mV. The cause was
+i3_fixed, measured at 1.28 and 1.68 nA. With k_s 0.92 and gm3 1.38 uS the
+model's loop can only hold that current with a residual triangle on ga.
+
+The mirror's gate g3 now carries two gates of 1024 um2 against the diode's
+conductance near 2 uS. gm3's test current into ga shows that pole. gm3 is
+1.388 uS up to 1 kHz, 1.330 uS at 10 kHz and 0.628 uS at 1 MHz on tt sample
+1, so about half of gm3, the diode side's, reaches cp behind a pole near
+30 kHz. The capacitance at cp also rises from 2.87 pF below 10 kHz to 6.32 pF
+at 1 MHz. The loop of the transistors settles with an overshoot and reaches
+its final cp only near 60 us of the chopped transient. The window of 12 to
+28 us of attempt 4 fell in that settling, where the lagging mirror gives
+about 1.4 nA of the same sign in both phases that the model's gm3 does not. Over the
+phases from 60 to 88 us, attempt 5 measured i3_chop at 0.51 and 1.12 nA and
+i3_fixed at -0.006 and 0.015 nA. At rrl high the model gave 0.798 and 0.724
+mVpp against 0.880 and 0.909 mVpp, and its 250 kHz component 0.047 and 0.026
+mV against 0.045 and 0.043 mV. Sample 2 misses the row's 20 % by 0.34 %. The
+rrl-low figures did not change, since cp is held there.
 
 The loop's parameters of the rrl-low runs were k_s 0.960 and 0.951, gm3
 1.208 and 1.204 uS, cint 2.818 and 2.818 pF, gm4 15.21 and 15.33 uS and
