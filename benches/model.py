@@ -38,6 +38,7 @@ RECORD_STEP = 0.5e-9
 # frequencies of the small-signal fits, points of the ac decade grid
 F_GAIN = 10.0
 F_LOW = 100.0
+F_MIRROR = 1e4
 F_MID = 1e6
 F_HIGH = 10e6
 
@@ -62,7 +63,7 @@ MODEL_ORDER = ["fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1
                "vos_chop", "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl",
                "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2",
                "q_fb_open_ph1", "q_fb_open_ph2", "c8", "gm8",
-               "loop", "k_s", "gm3", "cint", "gm4", "t_release", "i3_chop", "i3_fixed", "dt"]
+               "loop", "k_s", "gm3", "cint", "gm3_share", "p3_hz", "gm4", "t_release", "i3_chop", "i3_fixed", "dt"]
 
 # nets of the deck; chop_stage is extracted, so only its labelled nets are probed
 NODES = {
@@ -327,15 +328,8 @@ def small_signal(ac, phase_sign, rs, rf, rg):
     correction = (y1_low * point["o1"] + point["ic"] + gm_low * point["vd"]) / (point["cp"] - point["ref"])
     figures["gm4"] = phase_sign * correction.real
 
-    # gm3 into cp, against the node's own admittance: i_test + g3 v(ga) = y_cp v(cp)
-    def integrator(frequency):
-        points = {name: at_frequency(ac[name], frequency) for name in ("ga", "cp")}
-        rows = [[points[name]["ga"] - points[name]["ref"], -(points[name]["cp"] - points[name]["ref"])]
-                for name in ("ga", "cp")]
-        return solve_pair(rows, [0, -1])
-
-    g3_low, _ = integrator(F_LOW)
-    _, y_cp_mid = integrator(F_MID)
+    g3_low, _ = integrator(ac, F_LOW)
+    _, y_cp_mid = integrator(ac, F_MID)
     figures["gm3"] = phase_sign * g3_low.real
     figures["cint"] = y_cp_mid.imag / w(F_MID)
 
@@ -348,6 +342,37 @@ def small_signal(ac, phase_sign, rs, rf, rg):
     admittance = (1 - (point["fb"] - point["out"]) / rf) / point["fb"] - 1 / rg
     figures["cn"] = admittance.imag / w(F_HIGH)
     return figures
+
+
+def integrator(ac, frequency):
+    """gm3 into cp and the node's own admittance, from i_test + g3 v(ga) = y_cp v(cp) of both test currents."""
+    points = {name: at_frequency(ac[name], frequency) for name in ("ga", "cp")}
+    rows = [[points[name]["ga"] - points[name]["ref"], -(points[name]["cp"] - points[name]["ref"])]
+            for name in ("ga", "cp")]
+    return solve_pair(rows, [0, -1])
+
+
+def mirror_pole(low, pole, mid, f_low=F_LOW, f_pole=F_MIRROR, f_mid=F_MID):
+    """Share of gm3 that reaches cp at once, and the pole of the rest, from gm3 at three frequencies.
+
+    gm3(f) = g0 (share + (1 - share) / (1 + j f / p3)): the output side of gm3 reaches cp directly,
+    and the diode side only through the mirror's gate. For a trial pole the two parts follow from
+    the real parts at f_low and f_mid, and the pole from the phase of the slow part at f_pole.
+    """
+    if low == 0:
+        raise BenchError("gm3 is zero at low frequency, so its mirror has no pole to measure")
+    fast, slow = mid.real, low.real - mid.real
+    for _ in range(50):
+        share = fast / (fast + slow)
+        if not 0 < share < 1:
+            raise BenchError(f"gm3's share without the mirror's pole {share:g} is not between 0 and 1")
+        lagged = (pole - fast) / slow
+        if not lagged.imag < 0 < lagged.real:
+            raise BenchError("gm3 shows no lag of its mirror between the low and the high frequency")
+        p3 = f_pole * lagged.real / -lagged.imag
+        lags = [(1 / (1 + 1j * frequency / p3)).real for frequency in (f_low, f_mid)]
+        fast, slow = np.linalg.solve([[1, lags[0]], [1, lags[1]]], [low.real, mid.real])
+    return fast / (fast + slow), p3
 
 
 def feedback_network(ac_sig):
@@ -591,11 +616,12 @@ def sampler_figures(sampler, level, start, end):
     return float(np.mean(slopes)), release
 
 
-def gm3_offset(sampler, gm3, cint, level, start, end):
+def gm3_offset(sampler, gm3, cint, level, start, end, share=1.0, p3_hz=math.inf):
     """Current into cp that gm3's input does not account for, as the part that reverses with the phase and the rest.
 
-    Over the middle of each phase, cint times the slope of cp less gm3 times the mean of ga,
-    with the phase's sign, is the current of gm3's own offset and of its mirror's.
+    Over the middle of each phase, cint times the slope of cp less gm3's current from ga, with
+    the phase's sign, is the current of gm3's own offset and of its mirror's. gm3's current is
+    share gm3 times ga with the phase's sign, and the rest of gm3 times the same behind p3_hz.
     """
     if "cp" not in sampler:
         raise BenchError("the sampler run does not record cp")
@@ -603,10 +629,15 @@ def gm3_offset(sampler, gm3, cint, level, start, end):
     time = sampler["scale"]
     cp = sampler["cp"] - sampler["ref"]
     ga = sampler["ga"] - sampler["ref"]
+    chop = np.where(sampler["ph1"] > level, 1.0, np.where(sampler["ph2"] > level, -1.0, 0.0))
+    mirrored = np.zeros_like(ga)
+    if share < 1:
+        mirrored = pole_filter(time, chop * ga, 1 / (2 * math.pi * p3_hz))
     currents = {1: [], -1: []}
     for sign, inside in phase_middles(sampler, level, start, end, released):
         slope = np.polyfit(time[inside] - time[inside][0], cp[inside], 1)[0]
-        currents[sign].append(cint * slope - sign * gm3 * float(np.mean(ga[inside])))
+        answer = gm3 * (sign * share * float(np.mean(ga[inside])) + (1 - share) * float(np.mean(mirrored[inside])))
+        currents[sign].append(cint * slope - answer)
     if not currents[1] or not currents[-1]:
         raise BenchError("the sampler window needs a whole ph1 and a whole ph2 for gm3's offset")
     in_ph1, in_ph2 = float(np.mean(currents[1])), float(np.mean(currents[-1]))
@@ -707,6 +738,9 @@ def measure(directory, vdd, loop):
 
     # both phases carry the same stage, so the model takes their mean
     phases = [small_signal(ac["ph1"], 1, RSOURCE, rf, rg), small_signal(ac["ph2"], -1, RSOURCE, rf, rg)]
+    for figures, phase in zip(phases, ("ph1", "ph2")):
+        responses = [integrator(ac[phase], frequency)[0] for frequency in (F_LOW, F_MIRROR, F_MID)]
+        figures["gm3_share"], figures["p3_hz"] = mirror_pole(*responses)
     params = {name: (phases[0][name] + phases[1][name]) / 2 for name in phases[0]}
     params.update(fchop=FCHOP, rs=RSOURCE, rf=rf, rg=rg, vos_chop=vos_chop, vos_fixed=vos_fixed, dt=MODEL_STEP,
                   loop=loop)
@@ -740,12 +774,13 @@ def measure(directory, vdd, loop):
     sampler = read_table(Path(directory, "sampler.txt"), list(SAMPLER), False)
     params["k_s"], params["t_release"] = sampler_figures(sampler, vdd / 2, SAMPLER_FROM, SAMPLER_TO)
     params["i3_chop"], params["i3_fixed"] = gm3_offset(sampler, params["gm3"], params["cint"], vdd / 2,
-                                                       OFFSET_FROM, SAMPLER_END)
+                                                       OFFSET_FROM, SAMPLER_END, params["gm3_share"],
+                                                       params["p3_hz"])
 
     for name, low, high in (("gm1", 1e-6, 1e-2), ("gm6", 1e-6, 1e-1), ("a1", 1, 1e6), ("a2", 1, 1e6),
                             ("cc", 1e-13, 1e-9), ("rz", 1e2, 1e6), ("c1", 1e-15, 1e-9), ("cl", 1e-12, 1e-9),
                             ("cp", 1e-15, 1e-9), ("cn", 1e-15, 1e-9), ("p1_hz", 1e3, math.inf),
-                            ("cint", 1e-13, 1e-10), ("k_s", 0.05, 1.0), ("t_release", 0.0, SAMPLER_END),
+                            ("cint", 1e-13, 1e-10), ("gm3_share", 0.0, 1.0), ("p3_hz", 1e2, 1e8), ("k_s", 0.05, 1.0), ("t_release", 0.0, SAMPLER_END),
                             ("gm3", -1e-4, 1e-4), ("gm4", -1e-3, 1e-3),
                             ("i3_chop", -1e-6, 1e-6), ("i3_fixed", -1e-6, 1e-6)):
         if not low <= params[name] <= high:
@@ -798,6 +833,8 @@ def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
         "k_s": params["k_s"],
         "gm3_us": params["gm3"] * 1e6,
         "cint_pf": params["cint"] * 1e12,
+        "gm3_share": params["gm3_share"],
+        "p3_khz": params["p3_hz"] / 1e3,
         "gm4_us": params["gm4"] * 1e6,
         "t_release_us": params["t_release"] * 1e6,
         "i3_chop_na": params["i3_chop"] * 1e9,

@@ -45,8 +45,10 @@ The chopper sign c is +1 in ph1, -1 in ph2 and 0 in the gaps.
      - cl dvout/dt = -gm6 v1 - (gm6/a2) vout + ic - (vout - vn)/rf + c8 dvk/dt - gm8 vk
    * - gm3's gate (vga)
      - k_s (vout - vout at the end of ph2) in ph1, k_s (vout - vout at the end of ph1) in ph2, held in the gaps
+   * - gm3's mirror (vmirror)
+     - settles to c vga with tau = 1/(2 pi p3_hz) while a phase is asserted, held in the gaps
    * - cp (vcp)
-     - cint dvcp/dt = c (gm3 vga + i3_chop) + i3_fixed, with vcp and vga held at 0 while loop is 0 and until tgap + t_release
+     - cint dvcp/dt = c (gm3_share gm3 vga + i3_chop) + c^2 (1 - gm3_share) gm3 vmirror + i3_fixed, with vcp, vga and vmirror held at 0 while loop is 0 and until tgap + t_release
 
 The loop settles to vout = G (vsig + vos_chop + vos_fixed) in ph1 and to
 vout = G (vsig - vos_chop + vos_fixed) in ph2, with G = (rf + rg)/rg. Chopping
@@ -61,6 +63,11 @@ takes gm4 vcp from ip, so cp settles where gm4 vcp = gm1 vos_chop and the
 triangle disappears. vcp is cp - cn, and cn is ref. The model's clock never
 stops, so its clock-loss detector is reduced to the release of cp after the
 clock's first edge. With loop at 0 cp stays at cn, as rrl low holds it.
+
+gm3's output side drives cp at once, while its diode side reaches cp only
+through the mirror's gate, whose pole is well below the chop frequency. The
+demodulator swaps the two sides with the phase, so the diode side carries c
+vga in both phases and vmirror is that signal behind the pole.
 
 gm3's own offset and its mirror's reach cp as a current that the demodulator
 reverses with the phase, i3_chop, and a small rest that it does not, i3_fixed.
@@ -159,6 +166,10 @@ ac ratios and from test currents, never from device parameters.
      - gm3 into cp, capacitance at cp
      - S, F
      - two ac runs (test currents into ga and into cp, both clamped by the reset) solved for gm3 and the cp admittance, gm3 at 100 Hz with the phase's sign, cint at 1 MHz
+   * - gm3_share, p3_hz
+     - share of gm3 that reaches cp without the mirror's pole, and that pole
+     - 1, Hz
+     - gm3 of the same two ac runs at 100 Hz, 10 kHz and 1 MHz, fitted to gm3 (gm3_share + (1 - gm3_share)/(1 + j f/p3_hz)), the two parts from the real parts at 100 Hz and 1 MHz and the pole from the phase of the slow part at 10 kHz, refined in turn
    * - gm4
      - correction pair
      - S
@@ -178,7 +189,7 @@ ac ratios and from test currents, never from device parameters.
    * - i3_chop, i3_fixed
      - current into cp that gm3's input does not account for, the part that reverses with the phase and the rest
      - A
-     - over the middles of the phases from 60 to 88 us of the second transient, after the loop has settled, cint times the slope of v(cp) less gm3 (v(ga) - v(ref)) with the phase's sign, half the difference and half the sum of the ph1 and ph2 means
+     - over the middles of the phases from 60 to 88 us of the second transient, after the loop has settled, cint times the slope of v(cp) less gm3's current as in the model's cp equation, with vmirror from the record's v(ga) - v(ref) behind p3_hz, half the difference and half the sum of the ph1 and ph2 means
    * - dt
      - model step
      - s
@@ -234,7 +245,7 @@ run folder.
 ``make model-params`` copies those of the first tt sample to
 build/model/params_tt.txt for the long records.
 
-One sample, with both transients, takes about a minute on one core; the
+One sample, with both transients, takes about a minute and a half on one core; the
 model, its compilation and the reduction take 5 s of it. The deck runs
 without KLU, which slowed its chopped transient from about 20 s to over five
 minutes.
@@ -324,6 +335,9 @@ that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
    * - 5
      - as 4, with the second transient 88 us long and gm3's offset taken from 60 us on, after the loop has settled
      - ripple error 9.32 and 20.3 % at rrl high, 0.42 and 0.53 % at rrl low
+   * - 6
+     - as 5, with the diode side of gm3 behind the mirror's pole, gm3_share and p3_hz, measured from the test current into ga
+     - ripple error 11.7 and 19.8 % at rrl high, 0.42 and 0.53 % at rrl low
 
 Without KLU the whole run of both samples at both levels of rrl takes about
 two minutes with ``-j 2``, and about three with the second transient of
@@ -393,6 +407,17 @@ i3_fixed at -0.006 and 0.015 nA. At rrl high the model gave 0.798 and 0.724
 mVpp against 0.880 and 0.909 mVpp, and its 250 kHz component 0.047 and 0.026
 mV against 0.045 and 0.043 mV. Sample 2 misses the row's 20 % by 0.34 %. The
 rrl-low figures did not change, since cp is held there.
+
+Attempt 6, run with ``--out build/model-sim-a2``, gives the model that pole.
+It measured gm3_share at 0.452 and 0.451 and p3_hz at 29.5 and 30.0 kHz.
+Taking the lagging half out of gm3's answer moved i3_chop to 0.53 and 1.20
+nA and left i3_fixed at -0.020 and 0.011 nA. At rrl high the model gave 0.776
+and 0.729 mVpp against 0.880 and 0.909 mVpp, so both samples meet the row,
+sample 2 by 0.23 %. The ripple of sample 1 moved away by 2.4 %, and the 250 kHz
+component of sample 2 is still 37 % short, at 0.027 against 0.043 mV. The
+capacitance at cp keeps the single value of 1 MHz, although it falls to less
+than half below 10 kHz. The loop's settling after the release, which that part
+sets, lies before the window of the comparison.
 
 The loop's parameters of the rrl-low runs were k_s 0.960 and 0.951, gm3
 1.208 and 1.204 uS, cint 2.818 and 2.818 pF, gm4 15.21 and 15.33 uS and

@@ -31,6 +31,9 @@ module chopamp_model (
   // ripple-reduction loop: enable, sampler attenuation, gm3, integrator, correction pair, release
   real loop, k_s, gm3, cint, gm4, t_release;
 
+  // share of gm3 that reaches cp at once, and the pole of its mirror for the rest
+  real gm3_share, p3_hz;
+
   // gm3's offset current into cp, the part its demodulator reverses and the part it does not
   real i3_chop, i3_fixed;
 
@@ -49,6 +52,7 @@ module chopamp_model (
   real chop;            // +1 in ph1, -1 in ph2, 0 in the gaps
   real vcp;             // cp - cn
   real vga;             // ga - cn
+  real vmirror;         // demodulated ga behind the mirror's pole
   real out_held_ph1;    // out when x2 was released, at the end of ph1
   real out_held_ph2;    // out when x1 was released, at the end of ph2
   logic reset;
@@ -94,6 +98,8 @@ module chopamp_model (
     k_s       = required("k_s");
     gm3       = required("gm3");
     cint      = required("cint");
+    gm3_share = required("gm3_share");
+    p3_hz     = required("p3_hz");
     gm4       = required("gm4");
     t_release = required("t_release");
     i3_chop   = required("i3_chop");
@@ -108,6 +114,8 @@ module chopamp_model (
       $fatal(1, "chopamp_model: +loop= must be 0 or 1");
     if (cint <= 0)
       $fatal(1, "chopamp_model: the integrator capacitance must be positive");
+    if (gm3_share < 0 || gm3_share > 1 || p3_hz <= 0)
+      $fatal(1, "chopamp_model: gm3_share must lie from 0 to 1 and p3_hz must be positive");
 
     // the clock counts whole steps, so every period has phases of the same length
     period_steps = longint'($rtoi(1.0 / (fchop * dt) + 0.5));
@@ -119,7 +127,7 @@ module chopamp_model (
 
     vp = 0; vn = 0; vg = 0; ip = 0; v1 = 0; vcc = 0; vout = 0;
     vk = 0; vk_last = 0;
-    vcp = 0; vga = 0; out_held_ph1 = 0; out_held_ph2 = 0; reset = 1;
+    vcp = 0; vga = 0; vmirror = 0; out_held_ph1 = 0; out_held_ph2 = 0; reset = 1;
     ph1 = 0; ph2 = 0; chop = 0;
   end
 
@@ -175,11 +183,17 @@ module chopamp_model (
 
     // gm3 demodulated onto cint, held at cn until the loop is enabled and released
     reset = (loop == 0) || ($realtime * 1e-9 < tgap + t_release);
+    // the mirror's gate floats in the gaps, so its lagged part holds there
     if (reset) begin
       vcp = 0;
       vga = 0;
-    end else
-      vcp += dt / cint * (chop * (gm3 * vga + i3_chop) + i3_fixed);
+      vmirror = 0;
+    end else begin
+      if (chop != 0)
+        vmirror = settle(vmirror, chop * vga, 1.0 / (2.0 * 3.141592653589793 * p3_hz));
+      vcp += dt / cint * (chop * (gm3_share * gm3 * vga + i3_chop)
+                          + chop * chop * (1.0 - gm3_share) * gm3 * vmirror + i3_fixed);
+    end
 
     // inp behind the bridge, fb behind rf and rg
     rn = rf * rg / (rf + rg);

@@ -607,6 +607,52 @@ def test_gm3_offset_without_cp_or_a_whole_phase_fails():
         model.gm3_offset(record, 1.2e-6, 2.8e-12, 0.9, 12e-6, 13e-6)
 
 
+def with_mirror(record, gm3, cint, share, p3_hz, in_ph1, in_ph2):
+    """cp as in with_cp, with the part of gm3 beyond share behind the mirror's pole."""
+    sign = np.where(record["ph1"] > 0.9, 1.0, np.where(record["ph2"] > 0.9, -1.0, 0.0))
+    ga = record["ga"] - record["ref"]
+    mirrored = model.pole_filter(record["scale"], sign * ga, 1 / (2 * math.pi * p3_hz))
+    offset = np.where(sign > 0, in_ph1, np.where(sign < 0, in_ph2, 0.0))
+    current = gm3 * (sign * share * ga + (1 - share) * mirrored) + offset
+    step = np.diff(record["scale"], prepend=0.0)
+    return dict(record, cp=record["ref"] + np.cumsum(current * step) / cint)
+
+
+@pytest.mark.parametrize("in_ph1, in_ph2", [(5e-9, -4e-9), (1e-9, 1e-9)])
+def test_gm3_offset_behind_the_mirror_pole(in_ph1, in_ph2):
+    record = with_mirror(sampler_record(0.85, 6.2e-6), 1.4e-6, 6.3e-12, 0.45, 30e3, in_ph1, in_ph2)
+    chopped_part, fixed_part = model.gm3_offset(record, 1.4e-6, 6.3e-12, 0.9, 12e-6, 28e-6, 0.45, 30e3)
+    # the lagged current curves over a phase's middle, so cp's fitted slope is not quite its mean
+    assert chopped_part == pytest.approx((in_ph1 - in_ph2) / 2, abs=1e-11)
+    assert fixed_part == pytest.approx((in_ph1 + in_ph2) / 2, abs=1e-11)
+    # without the pole the lagging half reads as an offset
+    _, unlagged = model.gm3_offset(record, 1.4e-6, 6.3e-12, 0.9, 12e-6, 28e-6)
+    assert abs(unlagged - (in_ph1 + in_ph2) / 2) > 1e-10
+
+
+def gm3_with_mirror(frequency, gm3, share, p3_hz):
+    return gm3 * (share + (1 - share) / (1 + 1j * frequency / p3_hz))
+
+
+@pytest.mark.parametrize("sign, share, p3_hz", [(1, 0.45, 30e3), (-1, 0.45, 30e3), (1, 0.7, 5e3)])
+def test_mirror_pole_of_gm3(sign, share, p3_hz):
+    responses = [gm3_with_mirror(frequency, sign * 1.4e-6, share, p3_hz) for frequency in (100.0, 1e4, 1e6)]
+    measured_share, measured_pole = model.mirror_pole(*responses)
+    assert measured_share == pytest.approx(share, rel=1e-9)
+    assert measured_pole == pytest.approx(p3_hz, rel=1e-9)
+
+
+@pytest.mark.parametrize("responses", [
+    (1.4e-6, 1.4e-6, 1.4e-6),
+    (0.0, 1.3e-6, 0.6e-6),
+    (1.4e-6, 1.3e-6 + 0.2e-6j, 0.6e-6),
+    (1.4e-6, 1.3e-6, 1.6e-6),
+])
+def test_mirror_pole_without_a_lag_fails(responses):
+    with pytest.raises(model.BenchError):
+        model.mirror_pole(*responses)
+
+
 @pytest.mark.parametrize("text, level", [(None, 0), ("", 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
 def test_loop_level(text, level):
     assert model.loop_level(text) == level

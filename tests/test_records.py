@@ -421,3 +421,21 @@ def test_settling_record_too_short_fails():
     time = np.arange(1, 5 * round(PERIOD / STEP)) * STEP
     with pytest.raises(RecordError):
         records.settling_figures(time, np.zeros_like(time), PERIOD, 40 * PERIOD)
+
+
+def test_mirror_pole_changes_the_output_only_with_the_loop(tmp_path, monkeypatch, model_bench):
+    loop = {"vos_chop": 1e-3, "k_s": 0.9, "gm3": 1.4e-6, "cint": 3.5e-12, "gm4": 15e-6, "t_release": 6e-6}
+    outputs = {}
+    for level, share in ((0, 1.0), (0, 0.45), (1, 1.0), (1, 0.45)):
+        _, _, vo, _ = short_run(tmp_path, monkeypatch, model_bench, reduce=False, loop=level, gm3_share=share,
+                                p3_hz=30e3, **loop)
+        outputs[level, share] = vo
+    assert np.array_equal(outputs[0, 0.45], outputs[0, 1.0])
+    # the loop's first periods after the release answer with half of gm3
+    assert np.max(np.abs(outputs[1, 0.45] - outputs[1, 1.0])) > 50e-6
+
+
+@pytest.mark.parametrize("changes", [{"gm3_share": 1.5}, {"gm3_share": -0.1}, {"p3_hz": 0.0}])
+def test_model_with_a_bad_mirror_stops(tmp_path, monkeypatch, model_bench, changes):
+    with pytest.raises(RecordError, match="failed"):
+        short_run(tmp_path, monkeypatch, model_bench, **changes)
