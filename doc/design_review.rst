@@ -250,7 +250,7 @@ limits and ``signoff/chop_stage.toml``.
      - serious
      - gm3 runs from a copy of the bias unit and gm4 from the first stage's
        tail, so both follow the bias current, and the loop gain measured with
-       0.3 uA of offset current is 0.36 at ss, 0.41 at tt and 0.54 at ff.
+       0.3 uA of offset current is 0.37 at ss, 0.41 at tt and 0.63 at ff.
        gm4 is about 15 uS at tt, above the plan's 10 uS, because a narrower
        pair lost its range and its gain at ss. The noise rows at both
        temperature ends bound what it adds.

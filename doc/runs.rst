@@ -242,10 +242,10 @@ Clock loss and return
 Ripple with the loop disabled and enabled
    ``make ripple-modes`` runs the offset bench at tt, 1.8 V, 27 C on the same
    20 mismatch samples with the loop disabled and enabled (extracted
-   chop_stage, commit 98105ed). The ripple, |mean| + 3 sigma, is 32.6 mVpp
-   disabled and 1.70 mVpp enabled, 19 times less (25.7 dB). The offset's
-   sigma is 6.6 uV disabled and 6.9 uV enabled, with means of 11.7 and
-   11.7 uV.
+   chop_stage, commit 039c41c). The ripple, |mean| + 3 sigma, is 32.6 mVpp
+   disabled and 1.40 mVpp enabled, 23 times less (27.4 dB). The offset's
+   sigma is 6.6 uV disabled and 8.9 uV enabled, with means of 11.8 and
+   11.2 uV.
 
 Slow supply ramp
    A copy of the startup bench with a 1 ms ramp to 1.6 V and a 1.2 ms record

@@ -52,12 +52,12 @@ the clock returns.
 | Mode | rrl | Output ripple | Notes |
 |---|---|---|---|
 | chopped | low | gm1 Vos1 / (2 fchop Cc), 32.6 mVpp | the amplifier as signed off before the loop |
-| ripple-reduced | high | 1.70 mVpp, 19 times less | settles within 32 us of the clock's start at ss and ff |
+| ripple-reduced | high | 1.40 mVpp, 23 times less | settles within 32 us of the clock's start at ss and ff |
 
 The ripple figures are |mean| + 3 sigma over 20 mismatch samples at tt,
 1.8 V, 27 C, from `make ripple-modes` (extracted chop_stage), and the
 settling figure is the worst of five samples at ss and at ff from the
-sign-off run below. Disabling the loop moved the offset's sigma from 6.9 to
+sign-off run below. Disabling the loop moved the offset's sigma from 8.9 to
 6.6 uV in the same samples.
 
 The first stage, chop_stage, is drawn by `layout/chop_stage.py` and every row
