@@ -38,7 +38,8 @@ echo "closed_loop_gain = $gain"
 op
 let vos_op = 1e6*(v(out) - v(ref))/$gain
 echo "vos_op_uv = $&vos_op"
-tran 10n 20u
+* the clock is held, so a 200 ns step limit gives the same figures in a quarter of the time
+tran 10n 20u 0 200n
 meas tran vo_avg avg v(out) from=15u to=20u
 meas tran vr_avg avg v(ref) from=15u to=20u
 meas tran o1_avg avg v(xdut.xamp.o1) from=15u to=20u

@@ -339,6 +339,11 @@ that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
      - as 5, with the diode side of gm3 behind the mirror's pole, gm3_share and p3_hz, measured from the test current into ga
      - ripple error 11.7 and 19.8 % at rrl high, 0.42 and 0.53 % at rrl low
 
+After attempt 6 gm3's tail was made half as wide again. On that circuit the
+sign-off run of commit 29d7c66 in ``.ci/run`` on a clean clone gave ripple
+errors of 17.6 and 16.2 % at rrl high (model_ripple_rrl) and 1.17 and 0.78 %
+at rrl low (model_ripple), for samples 1 and 2, chop_stage extracted.
+
 Without KLU the whole run of both samples at both levels of rrl takes about
 two minutes with ``-j 2``, and about three with the second transient of
 88 us. The runs of this table from attempt 2 on were made

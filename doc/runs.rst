@@ -80,10 +80,12 @@ below). The table counts the runs of one ``signoff run signoff/chopamp.toml``.
      - 10
 
 The 388 offset runs carry most of the CPU time. ``make check``, with pytest
-and both configurations, used CPUTIME s of user plus system CPU time (GNU time,
-printed by ``.ci/run``) on a clean clone of CPUCOMMIT on eight cores. The
-budget is 12,000 s, so that a build machine with two cores finishes within two
-hours. Before the loop, with two ngspice threads a run and neither KLU nor the
+and both configurations, used 11,971 s of user plus system CPU time (GNU
+time, printed by ``.ci/run``) on a clean clone of 29d7c66 on eight cores, and
+took 1,815 s. The budget is 12,000 s, so that a build machine with two cores
+finishes within two hours. After that run the frozen bench's held transient
+was given a step limit of 200 ns, which left its figures unchanged to the
+printed digit on one sample and took 0.7 s in place of 2.7 s. Before the loop, with two ngspice threads a run and neither KLU nor the
 80 ns step limit, the same command used 11,890 s.
 
 Recorded runs

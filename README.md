@@ -52,7 +52,7 @@ the clock returns.
 | Mode | rrl | Output ripple | Notes |
 |---|---|---|---|
 | chopped | low | gm1 Vos1 / (2 fchop Cc), 32.6 mVpp | the amplifier as signed off before the loop |
-| ripple-reduced | high | 1.40 mVpp, 23 times less | settles within 32 us of the clock's start at ss and ff |
+| ripple-reduced | high | 1.40 mVpp, 23 times less | settles within 24 us of the clock's start at ss and ff |
 
 The ripple figures are |mean| + 3 sigma over 20 mismatch samples at tt,
 1.8 V, 27 C, from `make ripple-modes` (extracted chop_stage), and the
@@ -72,7 +72,7 @@ checkerboard. The core measures 53.7 um by 69.4 um (3,727 um2).
 ## Results
 
 All figures come from `signoff run` on both configurations in `.ci/run` on a
-clean clone of commit 98105ed on 2026-12-25, with the ripple-reduction loop
+clean clone of commit 29d7c66 on 2026-12-25, with the ripple-reduction loop
 enabled (rrl high) unless a row says otherwise. In `signoff/chopamp.toml`
 chop_stage is simulated from its extracted layout (capacitance only) and
 stage2, bias, clkgen, fbnet and rrl from their schematics with estimated wire
@@ -85,15 +85,15 @@ samples, and the gain mismatch row the range of its 20 samples. The datasheet
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset, chopping | within +/-100 uV | -26.3 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
-| residual offset at vcm 0.72 V | within +/-100 uV | 51.2 uV | tt, 1.6 V, -40 C | extracted, 20 samples |
-| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -27.2 uV | ss, 1.6 V, -40 C, 49.7 % | extracted, 20 samples |
-| residual offset, loop disabled | within +/-100 uV | -28.9 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
+| residual offset, chopping | within +/-100 uV | -30.8 uV | tt, 1.6 V, 85 C | extracted, 20 samples |
+| residual offset at vcm 0.72 V | within +/-100 uV | 56.2 uV | tt, 1.6 V, -40 C | extracted, 20 samples |
+| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -31.0 uV | tt, 1.6 V, 85 C, 49.7 % | extracted, 20 samples |
+| residual offset, loop disabled | within +/-100 uV | -28.8 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
 | offset with clocks frozen (reported) | none | -1.80 mV | tt, 1.6 V, -40 C | extracted, 20 samples |
 | closed-loop gain, typical | 38.8 to 40.2 dB | 39.76 to 39.77 dB | tt, vcm 0.72 and 0.90 V | extracted |
 | closed-loop gain, every corner | 38.8 to 40.2 dB | 39.74 to 39.77 dB | all | extracted |
 | closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.72 to 39.89 dB | tt, vcm 0.90 V | extracted, 20 samples |
-| closed-loop gain 40 us after the clock stops | 38.8 to 40.2 dB | 39.78 to 39.79 dB | all | extracted |
+| closed-loop gain 40 us after the clock stops | 38.8 to 40.2 dB | 39.77 to 39.79 dB | all | extracted |
 | -3 dB bandwidth | 10 kHz or more | 12.70 kHz | ss | extracted |
 | -3 dB bandwidth at -40 and 85 C | 10 kHz or more | 12.31 kHz | ss, 85 C | extracted |
 | loop phase margin, also at -40 and 85 C | 60 deg or more | 91.2 deg | ff, 85 C | extracted |
@@ -101,11 +101,11 @@ samples, and the gain mismatch row the range of its 20 samples. The datasheet
 | white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 23.9 nV/rtHz | ff | extracted |
 | the same at -40 and 85 C | 30 nV/rtHz or less | 27.9 nV/rtHz | ss, 85 C | extracted |
 | bias start-up from a 10 us ramp | 20 us or less | 13.2 us | ss, 1.6 V | extracted |
-| supply current | 120 uA or less | 71.5 uA | tt | extracted |
-| output ripple (stretch) and residual ripple | 60 and 3 mVpp or less | 1.70 mVpp | tt | extracted, 20 samples |
-| ripple settling after the clock starts | 60 us or less | 32 us | ss, sample 1 | extracted, 5 samples at ss and ff |
-| model ripple against transistors, loop disabled | 20 % or less | 0.53 % | tt, sample 2 | model against extracted, 2 samples |
-| model ripple against transistors, loop enabled | 20 % or less | RRLMODEL | tt | model against extracted, 2 samples |
+| supply current | 120 uA or less | 72.0 uA | tt | extracted |
+| output ripple (stretch) and residual ripple | 60 and 3 mVpp or less | 1.40 mVpp | tt | extracted, 20 samples |
+| ripple settling after the clock starts | 60 us or less | 24 us | ss, sample 1 | extracted, 5 samples at ss and ff |
+| model ripple against transistors, loop disabled | 20 % or less | 1.17 % | tt, sample 1 | model against extracted, 2 samples |
+| model ripple against transistors, loop enabled | 20 % or less | 17.6 % | tt, sample 1 | model against extracted, 2 samples |
 | chop_stage area (reported) | none | 3,727 um2 | drawn core | layout |
 | first-stage gain A1 | 42 dB or more | 42.5 dB | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
 | pair VDS - VDSsat | 50 mV or more | 298 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
@@ -125,8 +125,9 @@ and KLayout DRC with zero errors and netgen LVS. The three planted circuit
 faults (start-up branch disconnected, one bias multiplier unit on vbn, the
 correction pair's gates crossed) and the planted layout fault (one
 demodulator via left out) are each caught by the row they aim at.
-`make check` used 10,999 s of user plus system CPU time (GNU time) on eight
-cores in that run. RESULTSTAIL
+Both configurations end in SIGNOFF PASS and `signoff/pending` is empty.
+`make check` took 1,815 s and used 11,971 s of user plus system CPU time (GNU
+time) on eight cores in that run.
 
 ## Ports
 
