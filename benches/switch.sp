@@ -25,6 +25,7 @@ cl out 0 10p
 itest 0 o1 0
 
 .control
+set num_threads=1
 * each op opens a new plot, so figures of the first are carried in variables
 op
 let ron_in_kohm = 1m/abs(i(vinn))/1e3
