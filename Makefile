@@ -16,11 +16,14 @@ build/.deps: requirements.txt
 gmid: deps
 	$(PYTHON) tools/gmid.py
 
+# one script a block in layout/, each drawing build/gds/BLOCK.gds
+BLOCKS := $(basename $(notdir $(filter-out layout/plot.py,$(wildcard layout/*.py))))
+
 gds: deps
-	$(PYTHON) layout/chop_stage.py build/gds/chop_stage.gds
+	@set -e; for block in $(BLOCKS); do $(PYTHON) layout/$$block.py build/gds/$$block.gds; done
 
 layout-png: gds
-	$(PYTHON) layout/plot.py build/gds/chop_stage.gds doc/chop_stage.png
+	@set -e; for block in $(BLOCKS); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$$block.png; done
 
 # chopped typical-corner transient of the whole amplifier, mismatch off
 run: gds
