@@ -102,9 +102,4 @@ xcc8 cx o1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * rz of about 9 kohm puts the lhp zero close to the unity-gain crossover. the l = 8 um
 * loads and m6 load o1 and g with twice the gate area, which cost 20 deg of unity-gain margin at ff
 xrz out cx vss sky130_fd_pr__res_high_po w=0.35 l=8
-
-* estimated wire loads
-cw1 o1 vss 30f
-cw2 out vss 30f
-cw3 sc vss 20f
 .ends stage2
