@@ -33,6 +33,4 @@ xsense kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 * small switch, off in normal running
 xstart vp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* vbn route to the tail and sink
-cwire vbn vss 20f
 .ends
