@@ -3,8 +3,8 @@
 The reference diode sits between two pairs of the wide units, with a dummy at
 each end, so the diode and the units share one centroid and see the same
 neighbours, and each unit is an island of its own because the diode's source
-is vss where the units' sources are deg. The 24 kOhm resistor is four series
-strips between dummy strips, beside the units whose sources it carries. The
+is vss where the units' sources are deg. The 24 kOhm resistor is one strip
+along the bottom between two dummy strips. The
 lvt mirror is four fingers in the order pdiode, pmirror, pmirror, pdiode.
 The device sizes below must equal those of cells/bias.spice.
 """
@@ -332,26 +332,38 @@ for sign in (1, -1):
     box(MET1, sign * (spine - 0.25), tap_well, sign * (spine + 0.25), tap_top)
 labels["vdd"] = (0, tap_top)
 
-# degeneration resistor, four series strips from deg to vss between dummies
-strip_pitch = RESISTOR[0] + 0.6
-strip_length = RESISTOR[1] / 4
-res_bottom = deg_y + HEAD / 2
-xs_res = [rail + 3.0 + k * strip_pitch for k in range(6)]
-for k, xs in enumerate(xs_res):
-    low, high = resistor(xs, res_bottom, RESISTOR[0], strip_length)
-    if k in (0, 5):
-        box(MET1, xs - 0.5, tap_bottom, xs + 0.5, res_bottom + strip_length + HEAD)
-    elif k == 4:
-        box(MET1, xs - 0.5, tap_bottom, xs + 0.5, low)
-    else:
-        y = high if k % 2 else low
-        if k < 4:
-            box(MET1, xs, y - 0.5, xs + strip_pitch, y + 0.5)
-resistor_marks(xs_res[0] - 0.5, res_bottom - HEAD, xs_res[-1] + 0.5, res_bottom + strip_length + HEAD)
-track(min(deg_strips), xs_res[1], deg_y)
-via1(xs_res[1], deg_y)
+# degeneration resistor, one strip along the bottom between two dummy strips
+# the strip is not split, because each extra pair of heads adds about 1.3 % to its
+# 24 kohm and took 5 % off the unit current
+def strip_across(x, y, width, length):
+    box(POLY, x - HEAD, y - width / 2, x + length + HEAD, y + width / 2)
+    box(POLYRES, x, y - width / 2, x + length, y + width / 2)
+    heads = []
+    for x0, x1 in ((x - HEAD, x), (x + length, x + length + HEAD)):
+        box(LICON, x0 + 0.04, y - 0.095, x1 - 0.04, y + 0.095)
+        box(LI, x0, y - width / 2, x1, y + width / 2)
+        cuts(MCON, 0.17, 0.19, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085)
+        box(MET1, x0, y - width / 2, x1, y + width / 2)
+        heads.append((x0 + x1) / 2)
+    return heads
 
-tap_row("p", -rail, xs_res[-1] + 1.0, tap_bottom)
+
+res_pitch = RESISTOR[0] + 0.6
+res_y = tap_bottom - 1.5 - RESISTOR[0] / 2 - res_pitch
+res_left = -rail + HEAD
+for k in (-1, 0, 1):
+    y = res_y + k * res_pitch
+    x_vss, x_deg = strip_across(res_left, y, RESISTOR[0], RESISTOR[1])
+    if k:
+        box(MET1, res_left - HEAD, y - 0.3, res_left + RESISTOR[1] + HEAD, y + 0.3)
+resistor_marks(res_left - HEAD, res_y - res_pitch - RESISTOR[0] / 2, res_left + RESISTOR[1] + HEAD,
+               res_y + res_pitch + RESISTOR[0] / 2)
+box(MET1, x_vss - 0.5, res_y - res_pitch, x_vss + 0.5, tap_bottom)
+box(MET2, max(deg_strips) - 0.2, deg_y - 0.15, x_deg + 0.15, deg_y + 0.15)
+box(MET2, x_deg - 0.15, res_y - 0.2, x_deg + 0.15, deg_y + 0.15)
+via1(x_deg, res_y)
+
+tap_row("p", -rail, rail, tap_bottom)
 labels["vss"] = (0, tap_bottom)
 
 for name, (x, y) in labels.items():
