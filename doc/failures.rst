@@ -240,3 +240,37 @@ of its final value at ss, against 60 us. gm3's tail, and the two copies that
 feed the follower, were made half as wide again, which brings that case to
 44 us at ss, 40 us at tt and 28 us at ff. Doubling them instead raised the
 final ripple at ss to 3.1 mVpp and made it ring for several periods at ff.
+
+Sink and cascode columns left apart
+-----------------------------------
+
+The first LVS of the drawn stage2 found 19 nets against 11 and the sink and
+cascode units split into separate devices. Each sc strip joined one sink drain
+to one cascode source, but nothing joined the strips to each other. A met2
+track in the gap between the two rows now ties every sc strip.
+
+Bypass strap drawn with its ends reversed
+-----------------------------------------
+
+Magic and KLayout both reported met2 enclosure of via1 and via2, and KLayout
+the met2 area, at the drain of the release pair in stage2. The met2 strap from
+the drain to the byp riser was given its bounds in the wrong order, so it
+covered only the riser's via. The strap now runs from the riser to the drain.
+
+Bias resistor split into strips
+-------------------------------
+
+With the 24 kOhm resistor drawn as four series strips of 18.125 um, the
+bias configuration's bench gave 2.33 uA for one unit at tt on the extracted
+netlist against 2.46 uA on the schematic. Each res_high_po carries its own
+head resistance (about 300 Ohm at w 1 um) and 0.25 um of extra effective
+length, so three more pairs of heads raised the resistor by about 5 %. The
+resistor is now one strip of 72.5 um along the bottom of the cell, and the
+extracted netlist gives 2.46 uA.
+
+Via at the end of a met2 strap
+------------------------------
+
+The met2 strap that brings deg down to the resistor's head ended at the centre
+of its via1, so Magic and KLayout reported the via's met2 enclosure. The strap
+now ends 0.2 um past the via.
