@@ -35,10 +35,7 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
 RPM = (86, 20)
-CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -97,18 +94,6 @@ def riser(x, stops):
         via2(x, y)
 
 
-def stack(x, y, top=MET4):
-    # met1 up to met3 or met4 at one point
-    box(MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    via1(x, y)
-    box(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    via2(x, y)
-    box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    if top == MET4:
-        box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        box(MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-
 def contacts(x, bottom, top):
     cuts(LICON, 0.17, 0.17, x - 0.085, bottom + 0.06, x + 0.085, top - 0.06)
     box(LI, x - 0.085, bottom - 0.02, x + 0.085, top + 0.02)
@@ -160,18 +145,16 @@ def tap_row(kind, x0, x1, y):
     box(PSDM if kind == "p" else NSDM, x0 - 0.125, y - 0.375, x1 + 0.125, y + 0.375)
 
 
-def resistor(x, bottom, width, length):
-    # res_high_po strip: body under polyres from bottom to bottom + length, a
-    # contacted head of 2.08 um at each end; rpm, psdm and npc are drawn per group
-    box(POLY, x - width / 2, bottom - HEAD, x + width / 2, bottom + length + HEAD)
-    box(POLYRES, x - width / 2, bottom, x + width / 2, bottom + length)
+def strip_across(x, y, width, length):
+    box(POLY, x - HEAD, y - width / 2, x + length + HEAD, y + width / 2)
+    box(POLYRES, x, y - width / 2, x + length, y + width / 2)
     heads = []
-    for y0, y1 in ((bottom - HEAD, bottom), (bottom + length, bottom + length + HEAD)):
-        box(LICON, x - 0.095, y0 + 0.04, x + 0.095, y1 - 0.04)
-        box(LI, x - width / 2, y0, x + width / 2, y1)
-        cuts(MCON, 0.17, 0.19, x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1)
-        box(MET1, x - max(width, 0.35) / 2, y0, x + max(width, 0.35) / 2, y1)
-        heads.append((y0 + y1) / 2)
+    for x0, x1 in ((x - HEAD, x), (x + length, x + length + HEAD)):
+        box(LICON, x0 + 0.04, y - 0.095, x1 - 0.04, y + 0.095)
+        box(LI, x0, y - width / 2, x1, y + width / 2)
+        cuts(MCON, 0.17, 0.19, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085)
+        box(MET1, x0, y - width / 2, x1, y + width / 2)
+        heads.append((x0 + x1) / 2)
     return heads
 
 
@@ -179,13 +162,6 @@ def resistor_marks(x0, y0, x1, y1):
     box(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
     box(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
     box(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
-
-
-def mim(x, y, size):
-    # capm on its met3 plate, top plate reached by a sparse via3 grid
-    box(CAPM, x, y, x + size, y + size)
-    cuts(VIA3, 0.2, 1.8, x + 0.5, y + 0.5, x + size - 0.5, y + size - 0.5)
-    box(MET4, x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
 
 
 labels = {}
@@ -335,19 +311,6 @@ labels["vdd"] = (0, tap_top)
 # degeneration resistor, one strip along the bottom between two dummy strips
 # the strip is not split, because each extra pair of heads adds about 1.3 % to its
 # 24 kohm and took 5 % off the unit current
-def strip_across(x, y, width, length):
-    box(POLY, x - HEAD, y - width / 2, x + length + HEAD, y + width / 2)
-    box(POLYRES, x, y - width / 2, x + length, y + width / 2)
-    heads = []
-    for x0, x1 in ((x - HEAD, x), (x + length, x + length + HEAD)):
-        box(LICON, x0 + 0.04, y - 0.095, x1 - 0.04, y + 0.095)
-        box(LI, x0, y - width / 2, x1, y + width / 2)
-        cuts(MCON, 0.17, 0.19, x0 + 0.1, y - 0.085, x1 - 0.1, y + 0.085)
-        box(MET1, x0, y - width / 2, x1, y + width / 2)
-        heads.append((x0 + x1) / 2)
-    return heads
-
-
 res_pitch = RESISTOR[0] + 0.6
 res_y = tap_bottom - 1.5 - RESISTOR[0] / 2 - res_pitch
 res_left = -rail + HEAD

@@ -166,8 +166,8 @@ def tap_row(kind, x0, x1, y):
 
 
 def resistor(x, bottom, width, length):
-    # res_high_po strip: body under polyres from bottom to bottom + length, a
-    # contacted head of 2.08 um at each end; rpm, psdm and npc are drawn per group
+    # res_high_po strip with a contacted head of 2.08 um at each end of its polyres body
+    # rpm, psdm and npc are drawn once for each group of strips
     box(POLY, x - width / 2, bottom - HEAD, x + width / 2, bottom + length + HEAD)
     box(POLYRES, x - width / 2, bottom, x + width / 2, bottom + length)
     heads = []
@@ -196,7 +196,7 @@ def mim(x, y, size):
 labels = {}
 
 # sink and cascode, one pitch, drawn about x = 0
-# the cascode rows's ends are drains on out, so its dummies are islands of their own
+# the cascode row ends in drains on out, so its dummies are islands of their own
 row_pitch = SINK[1] + STRIP
 row_first = -9 * row_pitch
 tap_bottom = 0.0
@@ -325,7 +325,6 @@ tap_filter = sink_bottom + FILTER_CAP[0] + 0.8
 release_bottom = tap_filter + 0.8
 release_pad = release_bottom + RELEASE[0] + PAD_OFFSET
 strips, gates = fingers(column + 0.5, RELEASE[1] + STRIP, 2, RELEASE[1], RELEASE[0], release_bottom)
-release_byp = strips[0]
 wire(strips[0], release_bottom, release_bottom + RELEASE[0])
 via1(strips[0], release_bottom + RELEASE[0] / 2)
 box(MET2, column + 0.1, release_bottom + 0.35, strips[0] + 0.2, release_bottom + 0.65)
@@ -350,6 +349,7 @@ implants("n", True, strips[0] - STRIP / 2, bypass_bottom, strips[-1] + STRIP / 2
 bypass_gate = xg
 
 # filter, forty series strips of 25 um between a dummy at each end
+# the 36 heads more than the schematic's four devices add about 3 % to its 1 Mohm
 strip_pitch = 1.0
 filter_count = 40
 filter_length = FILTER_RES[1] / filter_count
