@@ -6,6 +6,7 @@ from pathlib import Path
 WIDTH = 1.0
 LENGTH = 4.98
 FEEDBACK_UNITS = 99
+REFERENCE_UNITS = 2
 
 
 def unit(name, plus, minus):
@@ -34,15 +35,10 @@ def netlist():
         "* fb then sees about 1 kohm, as inp sees the bridge, so the input",
         "* chopper's injected charge gives equal drops on both inputs",
     ]
-    for k in (1, 2):
+    for k in range(1, REFERENCE_UNITS + 1):
         lines.append(unit(f"xrg{k}", "fb", "ref"))
 
-    lines += [
-        "",
-        "* route from fb to the input chopper",
-        "cwire fb vss 10f",
-        ".ends",
-    ]
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
