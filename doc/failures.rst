@@ -240,3 +240,13 @@ of its final value at ss, against 60 us. gm3's tail, and the two copies that
 feed the follower, were made half as wide again, which brings that case to
 44 us at ss, 40 us at tt and 28 us at ff. Doubling them instead raised the
 final ripple at ss to 3.1 mVpp and made it ring for several periods at ff.
+
+MIM top plate led out too close to the capacitor
+------------------------------------------------
+
+The first full sign-off run of clkgen failed DRC on both MIM capacitors:
+Magic's capm.11 (capm to unrelated met3 under 1.34 um) and KLayout's capm.2b
+(bottom-plate met3 to other met3 under 1.2 um). The top plate reached its met2
+track through a met3 island 0.45 um below the bottom plate. The met4 lead now
+leaves the plate on its inner side and lands on an island 1.6 um from the
+capm, and both decks pass.

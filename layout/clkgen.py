@@ -5,8 +5,9 @@ the input buffer on the axis, so the two gaps and the phase skews see the same
 devices, wires and loads. Each path has its nor next to the buffer, then the
 edge inverter, splitter and line drivers. Its gap resistor runs outwards under
 the rows and its MIM sits past the rows' end. Every net runs on a met2 track
-in the band between the NMOS and PMOS rows, except the two phase lines that
-cross the axis. The device sizes below must equal those of cells/clkgen.spice.
+in the band between the NMOS and PMOS rows, and the two paths' nets share
+their levels except for ph1, ph2, clkb and clkd, which cross the axis. The
+device sizes below must equal those of cells/clkgen.spice.
 """
 
 import sys
@@ -256,8 +257,8 @@ labels = {"clk": (buffer_xs[3], clk_pad)}
 
 # one phase path on each side, the left a mirror image of the right
 PATHS = {
-    1: {"n": "1", "other": "2", "clock": "clkb", "phase": "ph1", "cross": "ph2"},
-    -1: {"n": "2", "other": "1", "clock": "clkd", "phase": "ph2", "cross": "ph1"},
+    1: {"n": "1", "clock": "clkb", "phase": "ph1", "cross": "ph2"},
+    -1: {"n": "2", "clock": "clkd", "phase": "ph2", "cross": "ph1"},
 }
 rail_end = 0
 band_edge = buffer_edge
@@ -282,7 +283,7 @@ for side, path in PATHS.items():
 
     # always-on transmission gate, its gates tied to the rails through the side's own tracks
     tie_vdd = side * (abs(x) + ISLAND_GAP / 2)
-    pass_xs, x = island(abs(x) + ISLAND_GAP, [("s", split, split), ("g", "vdd", "vss"), ("s", passed, passed)],
+    _, x = island(abs(x) + ISLAND_GAP, [("s", split, split), ("g", "vdd", "vss"), ("s", passed, passed)],
                         (1.0, 0.15), (2.5, 0.15), side)
     tie_vss = side * (abs(x) + ISLAND_GAP / 2)
     wire(tie_vdd, level_y("vdd") - 0.2, VDD_Y)
