@@ -274,3 +274,13 @@ Via at the end of a met2 strap
 The met2 strap that brings deg down to the resistor's head ended at the centre
 of its via1, so Magic and KLayout reported the via's met2 enclosure. The strap
 now ends 0.2 um past the via.
+
+MIM top plate led out too close to the capacitor
+------------------------------------------------
+
+The first full sign-off run of clkgen failed DRC on both MIM capacitors:
+Magic's capm.11 (capm to unrelated met3 under 1.34 um) and KLayout's capm.2b
+(bottom-plate met3 to other met3 under 1.2 um). The top plate reached its met2
+track through a met3 island 0.45 um below the bottom plate. The met4 lead now
+leaves the plate on its inner side and lands on an island 1.6 um from the
+capm, and both decks pass.
