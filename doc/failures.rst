@@ -240,3 +240,45 @@ of its final value at ss, against 60 us. gm3's tail, and the two copies that
 feed the follower, were made half as wide again, which brings that case to
 44 us at ss, 40 us at tt and 28 us at ff. Doubling them instead raised the
 final ripple at ss to 3.1 mVpp and made it ring for several periods at ff.
+
+Open top plate in the MIM probe
+-------------------------------
+
+The first two-device probe of a 17 x 17 um MIM drawn as two halves failed LVS
+with the top plate of one half on a net of its own, and both DRC decks flagged
+met4 spacing (met4.2, met4.5b). The met4 tab that carried the top plates to the
+label stopped 0.1 um short of the upper half's met4. The tab was drawn to
+overlap the half's met4, and the probe then passed DRC and LVS with the two
+halves merged into one w 17, l 17 device.
+
+Second riser of a net dropped
+-----------------------------
+
+The first drawing of rrl failed LVS with one bottom plate of xcs1 unmatched,
+and both decks reported via2 without met2 enclosure (via2.4_a, via2.4a). The
+risers were handed to the bands as a mapping from net to position, so x1 and
+x2, which each have two risers, kept only the last one and their tracks stopped
+short of the first. The bands now take the list of risers itself.
+
+Probes below xdut rewritten by signoff
+--------------------------------------
+
+The first signoff run of the rrl loop-gain bench stopped with "no such vector
+as v(xdut.xamp_xrrl_rst)". On an extracted cell, signoff takes every x line of
+the deck that holds the cell's name as a word for an instance of that cell and
+flattens the probe paths below it. The line "xdut inp ref out clk rrl vdd 0
+chopamp" holds rrl as a net name, so xdut was taken for an rrl and
+v(xdut.xamp.xrrl.rst) was renamed. The bench names its enable node enable.
+
+Loop gain lost to the drawn wiring
+----------------------------------
+
+The first extracted run of the loop-gain bench gave 0.254 at ss, 0.370 at tt
+and 0.489 at ff, against 0.360, 0.464 and 0.681 for the schematic with the same
+bench. With every extracted wire capacitor removed, the extracted devices gave
+0.358 at ss, so the drawn devices are not the cause. Removing only the
+capacitors among cp, g3, vm, da and db brought ss back to 0.362, and each group
+of them (da to db, g3 to da and db, vm to the mirror nets, cp to the mirror
+nets) accounts for part of the loss. The channel tracks were spread from a 0.5
+to a 0.8 um pitch, which gives 0.267 at ss, 0.375 at tt and 0.505 at ff. Most
+of the loss remains and lies in couplings of 12 to 28 fF among these nets.
