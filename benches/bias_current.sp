@@ -10,7 +10,7 @@ eref ref 0 brref 0 1
 * clock held high and loop enabled, each behind 1 kohm
 * the held clock leaves the loop in reset with cp = cn, so the loop's bias units draw their running current
 rclk vdd clk 1k
-rrrl vdd rrl 1k
+renable vdd enable 1k
 
 * the closed-loop amplifier wired from its blocks as amp.spice and chopamp.spice wire them,
 * so that vbn is a node of this deck. keep this in step with those two files.
@@ -18,7 +18,7 @@ xclk clk ph1 ph1b ph2 ph2b vdd 0 clkgen
 xdut vbn vdd 0 bias
 xcs inp fb cp ref o1 ph1 ph1b ph2 ph2b vbn vdd 0 chop_stage
 xs2 o1 out fb vbn vdd 0 stage2
-xrrl out ph1 ph1b ph2 ph2b rrl cp ref vbn vdd 0 rrl
+xrrl out ph1 ph1b ph2 ph2b enable cp ref vbn vdd 0 rrl
 xfb out fb ref 0 fbnet
 cw1 ph1 0 40f
 cw2 ph1b 0 40f

@@ -18,10 +18,10 @@ bclk clksrc 0 v = time < 60.1u ? v(pclk) : {vdd}
 rclk clksrc clk 1k
 
 * loop enable behind 1 kohm
-vrrl rrlsrc 0 {loop*vdd}
-rrrl rrlsrc rrl 1k
+venable enablesrc 0 {loop*vdd}
+renable enablesrc enable 1k
 
-xdut inp ref out clk rrl vdd 0 chopamp
+xdut inp ref out clk enable vdd 0 chopamp
 cl out 0 10p
 
 * klu: a quarter less time than the default solver on these transients

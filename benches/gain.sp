@@ -16,10 +16,10 @@ vclk clksrc 0 pulse(0 {vdd} 1u 5n 5n 1.995u 4u)
 rclk clksrc clk 1k
 
 * loop enable behind 1 kohm
-vrrl rrlsrc 0 {loop*vdd}
-rrrl rrlsrc rrl 1k
+venable enablesrc 0 {loop*vdd}
+renable enablesrc enable 1k
 
-xdut inp ref out clk rrl vdd 0 chopamp
+xdut inp ref out clk enable vdd 0 chopamp
 cl out 0 10p
 
 * each level settles for 80 us, then ten chop periods are averaged

@@ -13,11 +13,11 @@ vclk clksrc 0 {vdd}
 rclk clksrc clk 1k
 
 * loop enable behind 1 kohm
-vrrl rrlsrc 0 {loop*vdd}
-rrrl rrlsrc rrl 1k
+venable enablesrc 0 {loop*vdd}
+renable enablesrc enable 1k
 
 * gain of 100: loop broken at inn, closed for dc through lbrk, driven for ac through cbrk
-xa inp inn out ref clk rrl vdd 0 amp
+xa inp inn out ref clk enable vdd 0 amp
 xfb out fb ref 0 fbnet
 cl out 0 10p
 lbrk fb inn 1t
@@ -25,7 +25,7 @@ cbrk inn drv 1
 vdrv drv 0 dc 0 ac 1
 
 * unity gain, broken the same way
-xau inp innu outu ref clk rrl vdd 0 amp
+xau inp innu outu ref clk enable vdd 0 amp
 clu outu 0 10p
 lbrku outu innu 1t
 cbrku innu drvu 1

@@ -16,11 +16,11 @@ vclk clksrc 0 {vdd}
 rclk clksrc clk 1k
 
 * loop enable behind 1 kohm
-vrrl rrlsrc 0 {loop*vdd}
-rrrl rrlsrc rrl 1k
+venable enablesrc 0 {loop*vdd}
+renable enablesrc enable 1k
 * the held clock leaves the loop in reset (cp = cn) whatever rrl is: its clock-loss detector sees no edge
 
-xdut inp ref out clk rrl vdd 0 chopamp
+xdut inp ref out clk enable vdd 0 chopamp
 cl out 0 10p
 
 * ngspice has no periodic noise analysis, so this is the unchopped white floor as an estimate

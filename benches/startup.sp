@@ -33,9 +33,9 @@ eref ref 0 brref 0 1
 
 * clock held high behind 1 kohm, loop enabled, so the loop's bias units load vbn and it stays in reset
 rclk vdd clk 1k
-rrrl vdd rrl 1k
+renable vdd enable 1k
 
-xdut inp ref out clk rrl vdd 0 tailvss sinkvss probedamp
+xdut inp ref out clk enable vdd 0 tailvss sinkvss probedamp
 vtail tailvss 0 0
 vsink sinkvss 0 0
 cl out 0 10p
