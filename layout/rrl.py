@@ -39,10 +39,22 @@ GRID = 0.005
 STRIP = 0.29
 TRACK = 0.3
 TRACK_PITCH = 0.8
+SHIELD_PITCH = 0.6
+TRUNKS = {"da": -6.0, "db": 6.0, "ga": -10.0}
 PAD_OFFSET = 0.385
 GAP = 0.6
 FLAVOUR_GAP = 1.2
 RISER_PITCH = 0.8
+SHIELD_RISER_PITCH = 0.7
+
+# the mirror's gate and source nets are kept apart by grounded tracks wherever two of
+# them run side by side. the mirror drains and gm3's input take no shield, because every
+# fF on them is charge that the switches move at each edge (da and db between g3 and cp,
+# ga between x1 and x2), and costs loop gain whether it goes to ground or to another
+# net. they run short instead, on their own risers beside the switches
+LOOP_NETS = {"cp", "g3", "vm"}
+DRAINS = {"da", "db"}
+SHIELD = "shield"
 
 cell = gdstk.Cell("rrl")
 
@@ -118,19 +130,21 @@ def tap_row(kind, x0, x1, y):
     box(PSDM if kind == "p" else NSDM, x0 - 0.125, y - 0.375, x1 + 0.125, y + 0.375)
 
 
-def island(strips, gates, w, l, lvt):
-    return {"strips": strips, "gates": gates, "w": w, "l": l, "lvt": lvt}
+def island(strips, gates, w, l, lvt, contact=None):
+    return {"strips": strips, "gates": gates, "w": w, "l": l, "lvt": lvt, "contact": contact}
 
 
 class Band:
     """One tap row, one row of islands top-aligned above it, and a channel of tracks."""
 
-    def __init__(self, kind, islands, first=()):
+    def __init__(self, kind, islands, first=(), last=()):
         self.kind = kind
         self.supply = "vss" if kind == "n" else "vdd"
         self.islands = islands
         self.first = list(first)
+        self.last = list(last)
         self.tracks = {}
+        self.shields = []
         self.stubs = []
         self.spans = {}
         x = 0.0
@@ -142,6 +156,8 @@ class Band:
             x += len(item["gates"]) * item["pitch"] + STRIP
             item["right"] = x
         self.width = x
+        centres = [(item["left"] + item["right"]) / 2 for item in islands if set(item["strips"]) & DRAINS]
+        self.anchor = sum(centres) / len(centres)
 
     def place(self, x0, tap_y):
         self.tap_y = tap_y
@@ -163,18 +179,35 @@ class Band:
         for _, _, _, net in self.stubs:
             if net not in nets:
                 nets.append(net)
-        for k, net in enumerate(nets):
-            self.tracks[net] = self.top + 1.0 + k * TRACK_PITCH
-        self.channel_top = self.top + 1.0 + (len(nets) - 1) * TRACK_PITCH
+
+        # a grounded track above the phase lines keeps them off the bias and sample tracks
+        order = list(self.first) + [SHIELD] * bool(self.first)
+        exposed = False
+        nets = [net for net in nets if net not in self.last] + [net for net in self.last if net in nets]
+        for net in nets[len(self.first):]:
+            if net in LOOP_NETS and exposed:
+                order.append(SHIELD)
+            order.append(net)
+            exposed = net in LOOP_NETS or (exposed and net not in ("vss", "vdd"))
+
+        y = self.top + 1.0
+        for k, entry in enumerate(order):
+            if k:
+                y += SHIELD_PITCH if SHIELD in (entry, order[k - 1]) else TRACK_PITCH
+            if entry == SHIELD:
+                self.shields.append(y)
+            else:
+                self.tracks[entry] = y
+        self.channel_top = y
         self.left = min(item["left"] for item in self.islands)
         self.right = max(item["right"] for item in self.islands)
 
-    def draw(self, risers):
+    def draw(self, risers, shield_xs):
         reach = defaultdict(list)
         for kind, x, item, net in self.stubs:
             y = self.tracks[net]
             if kind == "strip":
-                wire(x, item["bottom"], y + 0.16)
+                wire(x, self.top - (item["contact"] or item["w"]), y + 0.16)
             else:
                 wire(x, self.top + PAD_OFFSET - 0.17, y + 0.16, 0.26)
             via1(x, y)
@@ -185,6 +218,10 @@ class Band:
         for net, y in self.tracks.items():
             xs = reach[net] + list(self.spans.get(net, ()))
             box(MET2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+        for y in self.shields:
+            box(MET2, min(shield_xs) - 0.2, y - TRACK / 2, self.right + 0.2, y + TRACK / 2)
+            for x in shield_xs:
+                via2(x, y)
 
         for item in self.islands:
             left, right, bottom = item["left"], item["right"], item["bottom"]
@@ -192,7 +229,10 @@ class Band:
             for x, net in zip(item["strip_x"], item["strips"]):
                 if net is None:
                     continue
-                contacts(x, bottom, self.top)
+                if net == self.supply or item["contact"] is None:
+                    contacts(x, bottom, self.top)
+                else:
+                    contacts(x, self.top - item["contact"], self.top)
                 if net == self.supply:
                     wire(x, self.tap_y, self.top)
             for x, net in zip(item["gate_x"], item["gates"]):
@@ -246,29 +286,37 @@ switches_n = [
     island(["g3", "db", "cp"], ["ph2", "ph1"], 0.42, 0.15, True),
     island(["ga", "x2", "cn"], ["ph2", "ph1"], 0.42, 0.15, True),
     device("ga", "rst", "cn", 0.42, 0.15, True),
-    island(["r1", "vss", "r2"], ["ph2", "ph1"], 0.42, 0.15, False),
-    island(["a1", "vss", "a2"], ["r1", "r2"], 0.42, 1, False),
     island(["dead", None, "vss"], ["a1", "a2"], 0.42, 0.15, False),
     island(["rrlb", "vss", "e", "vss"], ["rrl", "dead", "rrlb"], 0.42, 0.15, False),
+    island(["r1", "vss", "r2"], ["ph2", "ph1"], 0.42, 0.15, False),
+    island(["a1", "vss", "a2"], ["r1", "r2"], 0.42, 1, False),
     device("rst", "e", "vss", 0.42, 1, False),
     device("rstb", "rst", "vss", 0.42, 0.15, False),
 ]
 
+# the ramp sources sit right of the switches and the slow release devices left, so
+# that r1 and r2, which move at every phase, stay clear of the sample and drain tracks
 switches_p = [
-    island(["pb", "vdd", "vm"], ["pb", "pb"], 2, 8, True),
+    device("rst", "e", "vdd", 0.42, 1, False),
+    device("rstb", "rst", "vdd", 0.84, 0.15, False),
+    device("e", "pb", "vdd", 1, 20, True, flip=True),
+    island(["vm", "vdd", "pb"], ["pb", "pb"], 2, 8, True),
     device("cp", "rstb", "cn", 2, 0.35, True),
     island(["cn", "x1", "ga"], ["ph2b", "ph1b"], 0.42, 0.35, True),
     island(["cp", "da", "g3"], ["ph2b", "ph1b"], 0.42, 0.35, True),
     island(["g3", "db", "cp"], ["ph2b", "ph1b"], 0.42, 0.35, True),
     island(["ga", "x2", "cn"], ["ph2b", "ph1b"], 0.42, 0.35, True),
     device("ga", "rstb", "cn", 0.42, 0.35, True),
-    island(["r1", "vdd", "r2"], ["pb", "pb"], 1, 20, True),
-    device("e", "pb", "vdd", 1, 20, True),
-    island(["a1", "vdd", "a2"], ["r1", "r2"], 0.42, 1, False),
     island(["rrlb", "vdd", "dead", "vdd"], ["rrl", "a1", "a2"], 0.42, 0.15, False),
-    device("rst", "e", "vdd", 0.42, 1, False),
-    device("rstb", "rst", "vdd", 0.84, 0.15, False),
+    island(["r1", "vdd", "r2"], ["pb", "pb"], 1, 20, True),
+    island(["a1", "vdd", "a2"], ["r1", "r2"], 0.42, 1, False),
 ]
+
+
+# the signal strips are contacted only over the top of each finger, next to the
+# channel. a strip along the whole finger added about 0.15 fF per um to the gates
+# beside it, and the few hundred nA that these strips carry need no more
+MIRROR_CONTACT = 2.0
 
 
 # gm3 mirror and follower, four rows of four fingers of w 16 on shared vm strips
@@ -281,35 +329,44 @@ def mirror_row(pairs):
         strips += [drain, "vm"]
         gates += [gate, gate]
     dummy = island(["vdd", "vdd"], ["vdd"], 16, 16, True)
-    return [dummy, island(strips, gates, 16, 16, True), dict(dummy)]
+    return [dummy, island(strips, gates, 16, 16, True, MIRROR_CONTACT), dict(dummy)]
 
 
 PHASES_N = ["ph2", "ph1"]
 PHASES_P = ["ph2b", "ph1b"]
+# tracks that move at every phase or at the release go to the top of the channel
+LATE = ["r1", "r2", "e", "rst", "rstb"]
 bands = [
     Band("n", pair),
-    Band("n", switches_n, PHASES_N),
-    Band("p", switches_p, PHASES_P),
-    Band("p", mirror_row("fa")),
-    Band("p", mirror_row("bf")),
-    Band("p", mirror_row("fb")),
-    Band("p", mirror_row("af")),
+    Band("n", switches_n, PHASES_N, LATE),
+    Band("p", switches_p, PHASES_P, LATE),
+    Band("p", mirror_row("fa"), last=["da"]),
+    Band("p", mirror_row("bf"), last=["db"]),
+    Band("p", mirror_row("fb"), last=["db"]),
+    Band("p", mirror_row("af"), last=["da"]),
 ]
 
 # vertical plan, bottom up
-width = max(band.width for band in bands)
+# every band is centred on its drain islands, so that da and db drop straight down
+# the block on two risers beside that line
+centre = max(band.anchor for band in bands)
 y = 0.0
 for band in bands:
-    band.place((width - band.width) / 2, y)
+    band.place(centre - band.anchor, y)
     y = band.channel_top + 1.0
 top_tap = y
 nwell_bottom = bands[2].tap_y - 1.0
 
-# each phase track spans its whole switch group, so every strip of the group crosses it
+# each phase track spans its whole switch group, so every strip of the group crosses it.
+# x1 and x2 span the four sample and demodulator switches alike, so that both samples
+# run alongside the phase lines over the same length
 for band, phases in ((bands[1], PHASES_N), (bands[2], PHASES_P)):
     group = [item for item in band.islands if set(item["gates"]) & set(phases)]
     for net in phases:
         band.spans[net] = (group[0]["left"], group[-1]["right"])
+    samples = [item for item in group if set(item["strips"]) & {"x1", "x2"}]
+    for net in ("x1", "x2"):
+        band.spans[net] = (samples[0]["left"], samples[-1]["right"])
 
 # mim row under the bands
 # xcs1 and xcs2 are halves of w 8.5 in the order x1 x2 x2 x1 about one centre, the
@@ -319,7 +376,7 @@ mim_top = bands[0].tap_y - 2.5
 cs_left = 0.5
 cs_capm = [cs_left, cs_left + HALF + 3.0, cs_left + 2 * HALF + 4.0, cs_left + 3 * HALF + 7.0]
 ramp_left = cs_capm[3] + HALF + 3.0
-ramp_capm = [(ramp_left, 18), (ramp_left + 19, 18), (ramp_left + 38, 17)]
+ramp_capm = [(ramp_left, 17), (ramp_left + 18, 18), (ramp_left + 37, 18)]
 capm_top = mim_top - 0.5
 cs_bottom = capm_top - 17
 ramp_bottom = capm_top - 18
@@ -354,16 +411,21 @@ label("out", out_x, out_y)
 # bottom plates take their riser straight into the plate; top plates take a met4 tab up
 # to a via3 on the riser's end, clear of the capacitors by 1.34 um (capm.11)
 bottom_risers = [("x1", cs_capm[0] + HALF / 2), ("x2", cs_capm[1] + HALF / 2),
-                 ("x2", cs_capm[2] + HALF / 2), ("x1", cs_capm[3] + HALF / 2),
+                 ("x2", cs_capm[2] + HALF / 2), ("x1", cs_capm[3] + 1.5),
                  ("vss", ramp_capm[1][0] - 0.5)]
-top_risers = [("r1", ramp_capm[0][0] + 9), ("r2", ramp_capm[1][0] + 9), ("e", ramp_capm[2][0] + 8.5)]
-left_column = ["g3", "cp", "vm", "da", "db", "ga", "cn", "pb"]
+top_risers = [("e", ramp_capm[0][0] + 16.5), ("r1", ramp_capm[1][0] + 9), ("r2", ramp_capm[2][0] + 9)]
+left_column = ["g3", SHIELD, "cp", SHIELD, "vm", "cn", "pb"]
 right_column = ["rst", "rstb", "a1", "a2", "dead", "rrl", "rrlb"]
 edge_left = min(band.left for band in bands)
 edge_right = max(band.right for band in bands)
-risers = [(net, edge_left - 1.0 - k * RISER_PITCH) for k, net in enumerate(left_column)]
+column_x = [edge_left - 1.0]
+for k in range(1, len(left_column)):
+    shielded = SHIELD in (left_column[k], left_column[k - 1])
+    column_x.append(column_x[-1] - (SHIELD_RISER_PITCH if shielded else RISER_PITCH))
+risers = [(net, x) for net, x in zip(left_column, column_x) if net != SHIELD]
+shield_xs = [x for net, x in zip(left_column, column_x) if net == SHIELD]
 risers += [(net, edge_right + 1.0 + k * RISER_PITCH) for k, net in enumerate(right_column)]
-risers += bottom_risers + top_risers
+risers += bottom_risers + top_risers + [(net, centre + offset) for net, offset in TRUNKS.items()]
 
 n_taps = [band.tap_y for band in bands if band.kind == "n"]
 for net, x in risers:
@@ -385,11 +447,21 @@ for net, x in risers:
         box(MET2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         via1(x, y)
 
+# shield risers, on vss beside the n bands and on vdd beside the p bands
+p_taps = [band.tap_y for band in bands if band.kind == "p"] + [top_tap]
+for x in shield_xs:
+    box(MET3, x - 0.2, n_taps[0] - 0.25, x + 0.2, p_taps[0] - 0.75)
+    box(MET3, x - 0.2, p_taps[0] - 0.35, x + 0.2, p_taps[-1] + 0.25)
+    for y in n_taps + p_taps:
+        via2(x, y)
+        box(MET2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        via1(x, y)
+
 for band in bands:
-    band.draw(risers)
+    band.draw(risers, shield_xs)
 
 # taps, supply spines and well
-spine = edge_left - 1.0 - len(left_column) * RISER_PITCH - 0.5
+spine = column_x[-1] - RISER_PITCH - 0.5
 rail_left = spine - 0.25
 rail_right = edge_right + 1.0 + len(right_column) * RISER_PITCH + 0.3
 for band in bands:
