@@ -137,11 +137,12 @@ def island(strips, gates, w, l, lvt, contact=None):
 class Band:
     """One tap row, one row of islands top-aligned above it, and a channel of tracks."""
 
-    def __init__(self, kind, islands, first=(), last=()):
+    def __init__(self, kind, islands, first=(), then=(), last=()):
         self.kind = kind
         self.supply = "vss" if kind == "n" else "vdd"
         self.islands = islands
         self.first = list(first)
+        self.then = list(then)
         self.last = list(last)
         self.tracks = {}
         self.shields = []
@@ -155,17 +156,13 @@ class Band:
             item["left"] = x
             x += len(item["gates"]) * item["pitch"] + STRIP
             item["right"] = x
-        self.width = x
         centres = [(item["left"] + item["right"]) / 2 for item in islands if set(item["strips"]) & DRAINS]
         self.anchor = sum(centres) / len(centres)
 
-    def place(self, x0, tap_y):
-        self.tap_y = tap_y
-        self.top = tap_y + 1.2 + max(item["w"] for item in self.islands)
+    def place_x(self, x0):
         for item in self.islands:
             item["left"] += x0
             item["right"] += x0
-            item["bottom"] = self.top - item["w"]
             pitch = item["pitch"]
             item["strip_x"] = [item["left"] + STRIP / 2 + k * pitch for k in range(len(item["strips"]))]
             item["gate_x"] = [x + pitch / 2 for x in item["strip_x"][:-1]]
@@ -175,8 +172,22 @@ class Band:
             for x, net in zip(item["gate_x"], item["gates"]):
                 if net != self.supply:
                     self.stubs.append(("gate", x, item, net))
-        nets = list(self.first)
-        for _, _, _, net in self.stubs:
+        self.left = min(item["left"] for item in self.islands)
+        self.right = max(item["right"] for item in self.islands)
+
+    def extent(self, net, risers):
+        xs = [x for _, x, _, stub in self.stubs if stub == net] + [x for name, x in risers if name == net]
+        xs += list(self.spans.get(net, ()))
+        return min(xs) - 0.2, max(xs) + 0.2
+
+    def place_y(self, tap_y, risers):
+        self.tap_y = tap_y
+        self.top = tap_y + 1.2 + max(item["w"] for item in self.islands)
+        for item in self.islands:
+            item["bottom"] = self.top - item["w"]
+        present = [net for _, _, _, net in self.stubs]
+        nets = self.first + [net for net in self.then if net in present]
+        for net in present:
             if net not in nets:
                 nets.append(net)
 
@@ -190,17 +201,46 @@ class Band:
             order.append(net)
             exposed = net in LOOP_NETS or (exposed and net not in ("vss", "vdd"))
 
+        # the logic and ramp tracks share a level with any track that they do not overlap,
+        # above the phase lines and never beside a sample, bias or loop track
+        levels = [[entry] for entry in order if entry not in PACKED]
+        floor = levels.index([SHIELD]) + 1 if self.first else 0
+        for net in [entry for entry in order if entry in PACKED]:
+            low, high = self.extent(net, risers)
+
+            def free(k):
+                for j in range(max(k - 1, 0), min(k + 2, len(levels))):
+                    for other in levels[j]:
+                        if other == net:
+                            continue
+                        if other == SHIELD:
+                            if j == k:
+                                return False
+                            continue
+                        other_low, other_high = self.extent(other, risers)
+                        near = other_low < high + 1.0 and low < other_high + 1.0
+                        if near and (j == k or other in QUIET):
+                            return False
+                return True
+
+            k = next((k for k in range(floor, len(levels)) if free(k)), None)
+            if k is not None:
+                levels[k].append(net)
+                continue
+            levels.append([net])
+            if not free(len(levels) - 1):
+                levels.insert(-1, [SHIELD])
+
         y = self.top + 1.0
-        for k, entry in enumerate(order):
+        for k, level in enumerate(levels):
             if k:
-                y += SHIELD_PITCH if SHIELD in (entry, order[k - 1]) else TRACK_PITCH
-            if entry == SHIELD:
-                self.shields.append(y)
-            else:
-                self.tracks[entry] = y
+                y += SHIELD_PITCH if SHIELD in level + levels[k - 1] else TRACK_PITCH
+            for entry in level:
+                if entry == SHIELD:
+                    self.shields.append(y)
+                else:
+                    self.tracks[entry] = y
         self.channel_top = y
-        self.left = min(item["left"] for item in self.islands)
-        self.right = max(item["right"] for item in self.islands)
 
     def draw(self, risers, shield_xs):
         reach = defaultdict(list)
@@ -313,9 +353,9 @@ switches_p = [
 ]
 
 
-# the signal strips are contacted only over the top of each finger, next to the
-# channel. a strip along the whole finger added about 0.15 fF per um to the gates
-# beside it, and the few hundred nA that these strips carry need no more
+# the signal strips are contacted only over the top 2 um of each finger, next to the
+# channel. a strip contacted along the whole finger added about 0.09 fF per um to each
+# gate beside it, and the few hundred nA that these strips carry need no more
 MIRROR_CONTACT = 2.0
 
 
@@ -334,28 +374,27 @@ def mirror_row(pairs):
 
 PHASES_N = ["ph2", "ph1"]
 PHASES_P = ["ph2b", "ph1b"]
-# tracks that move at every phase or at the release go to the top of the channel
+# x1 and x2 flank ga alike between the short da and db tracks, and g3 goes above them
+# behind a shield. tracks that move at every phase or at the release go to the top
+SWITCH_ORDER = ["pb", "vm", "cp", "cn", "da", "x1", "ga", "x2", "db", "g3"]
 LATE = ["r1", "r2", "e", "rst", "rstb"]
+PACKED = set(LATE) | {"a1", "a2", "dead", "rrl", "rrlb"}
+QUIET = LOOP_NETS | DRAINS | {"ga", "x1", "x2", "cn", "pb"}
 bands = [
     Band("n", pair),
-    Band("n", switches_n, PHASES_N, LATE),
-    Band("p", switches_p, PHASES_P, LATE),
+    Band("n", switches_n, PHASES_N, SWITCH_ORDER, LATE),
+    Band("p", switches_p, PHASES_P, SWITCH_ORDER, LATE),
     Band("p", mirror_row("fa"), last=["da"]),
     Band("p", mirror_row("bf"), last=["db"]),
     Band("p", mirror_row("fb"), last=["db"]),
     Band("p", mirror_row("af"), last=["da"]),
 ]
 
-# vertical plan, bottom up
-# every band is centred on its drain islands, so that da and db drop straight down
-# the block on two risers beside that line
+# every band is centred on its drain islands, so that da, db and ga drop straight
+# down the block on risers beside that line
 centre = max(band.anchor for band in bands)
-y = 0.0
 for band in bands:
-    band.place(centre - band.anchor, y)
-    y = band.channel_top + 1.0
-top_tap = y
-nwell_bottom = bands[2].tap_y - 1.0
+    band.place_x(centre - band.anchor)
 
 # each phase track spans its whole switch group, so every strip of the group crosses it.
 # x1 and x2 span the four sample and demodulator switches alike, so that both samples
@@ -372,11 +411,40 @@ for band, phases in ((bands[1], PHASES_N), (bands[2], PHASES_P)):
 # xcs1 and xcs2 are halves of w 8.5 in the order x1 x2 x2 x1 about one centre, the
 # inner halves on one bottom plate; the ramp capacitors share a bottom plate on vss
 HALF = 8.5
-mim_top = bands[0].tap_y - 2.5
 cs_left = 0.5
 cs_capm = [cs_left, cs_left + HALF + 3.0, cs_left + 2 * HALF + 4.0, cs_left + 3 * HALF + 7.0]
 ramp_left = cs_capm[3] + HALF + 3.0
 ramp_capm = [(ramp_left, 17), (ramp_left + 18, 18), (ramp_left + 37, 18)]
+
+# risers
+# bottom plates take their riser straight into the plate; top plates take a met4 tab up
+# to a via3 on the riser's end, clear of the capacitors by 1.34 um (capm.11)
+bottom_risers = [("x1", cs_capm[0] + HALF / 2), ("x2", cs_capm[1] + HALF / 2),
+                 ("x2", cs_capm[2] + HALF / 2), ("x1", cs_capm[3] + 1.5),
+                 ("vss", ramp_capm[1][0] - 0.5)]
+top_risers = [("e", ramp_capm[0][0] + 16.5), ("r1", ramp_capm[1][0] + 9), ("r2", ramp_capm[2][0] + 9)]
+left_column = ["g3", SHIELD, "cp", SHIELD, "vm", "cn", "pb"]
+right_column = ["rst", "rstb", "a1", "a2", "dead", "rrl", "rrlb"]
+edge_left = min(band.left for band in bands)
+edge_right = max(band.right for band in bands)
+column_x = [edge_left - 1.0]
+for k in range(1, len(left_column)):
+    shielded = SHIELD in (left_column[k], left_column[k - 1])
+    column_x.append(column_x[-1] - (SHIELD_RISER_PITCH if shielded else RISER_PITCH))
+risers = [(net, x) for net, x in zip(left_column, column_x) if net != SHIELD]
+shield_xs = [x for net, x in zip(left_column, column_x) if net == SHIELD]
+risers += [(net, edge_right + 1.0 + k * RISER_PITCH) for k, net in enumerate(right_column)]
+risers += bottom_risers + top_risers + [(net, centre + offset) for net, offset in TRUNKS.items()]
+
+# vertical plan, bottom up
+y = 0.0
+for band in bands:
+    band.place_y(y, risers)
+    y = band.channel_top + 1.0
+top_tap = y
+nwell_bottom = bands[2].tap_y - 1.0
+
+mim_top = bands[0].tap_y - 2.5
 capm_top = mim_top - 0.5
 cs_bottom = capm_top - 17
 ramp_bottom = capm_top - 18
@@ -406,26 +474,6 @@ box(MET2, out_x - 0.3, out_y - 0.3, out_x + 0.3, out_y + 0.3)
 via1(out_x, out_y)
 box(MET1, out_x - 0.3, out_y - 0.3, out_x + 0.3, out_y + 0.3)
 label("out", out_x, out_y)
-
-# risers
-# bottom plates take their riser straight into the plate; top plates take a met4 tab up
-# to a via3 on the riser's end, clear of the capacitors by 1.34 um (capm.11)
-bottom_risers = [("x1", cs_capm[0] + HALF / 2), ("x2", cs_capm[1] + HALF / 2),
-                 ("x2", cs_capm[2] + HALF / 2), ("x1", cs_capm[3] + 1.5),
-                 ("vss", ramp_capm[1][0] - 0.5)]
-top_risers = [("e", ramp_capm[0][0] + 16.5), ("r1", ramp_capm[1][0] + 9), ("r2", ramp_capm[2][0] + 9)]
-left_column = ["g3", SHIELD, "cp", SHIELD, "vm", "cn", "pb"]
-right_column = ["rst", "rstb", "a1", "a2", "dead", "rrl", "rrlb"]
-edge_left = min(band.left for band in bands)
-edge_right = max(band.right for band in bands)
-column_x = [edge_left - 1.0]
-for k in range(1, len(left_column)):
-    shielded = SHIELD in (left_column[k], left_column[k - 1])
-    column_x.append(column_x[-1] - (SHIELD_RISER_PITCH if shielded else RISER_PITCH))
-risers = [(net, x) for net, x in zip(left_column, column_x) if net != SHIELD]
-shield_xs = [x for net, x in zip(left_column, column_x) if net == SHIELD]
-risers += [(net, edge_right + 1.0 + k * RISER_PITCH) for k, net in enumerate(right_column)]
-risers += bottom_risers + top_risers + [(net, centre + offset) for net, offset in TRUNKS.items()]
 
 n_taps = [band.tap_y for band in bands if band.kind == "n"]
 for net, x in risers:
