@@ -324,5 +324,52 @@ bench. With every extracted wire capacitor removed, the extracted devices gave
 capacitors among cp, g3, vm, da and db brought ss back to 0.362, and each group
 of them (da to db, g3 to da and db, vm to the mirror nets, cp to the mirror
 nets) accounts for part of the loss. The channel tracks were spread from a 0.5
-to a 0.8 um pitch, which gives 0.267 at ss, 0.375 at tt and 0.505 at ff. Most
-of the loss remains and lies in couplings of 12 to 28 fF among these nets.
+to a 0.8 um pitch, which gave 0.267 at ss, 0.375 at tt and 0.505 at ff, with
+couplings of 12 to 28 fF left among these nets.
+
+Grounded tracks between the loop nets then cut those couplings to 2 to 17 fF
+and left ss at 0.269, because the shields added as much capacitance to ground.
+Removing capacitors from a copy of that extracted netlist showed that the loss
+follows the total capacitance on da, db and ga, wherever it goes. Each edge of
+the demodulator carries the charge on da and db between g3 and cp, and each
+edge of the sampler carries the charge on ga between x1 and x2. With every
+capacitor on da and db removed ss came back to 0.36.
+
+The block was redrawn around that. Every band is centred on its switch or pair
+islands, and da, db and ga drop on their own short risers beside them in place
+of long channel tracks and risers at the block's edge. The mirror's da, db, vm
+and follower drain strips are contacted over the top 2 um of each finger only.
+cp, g3 and vm are kept apart by grounded tracks, and a grounded track lies
+above the phase lines. The ramp nets r1 and r2, which move at every phase, cost
+tt loop gain wherever they ran beside db or the sample tracks, so the ramp
+sources moved right of the switches and their capacitor risers moved away from
+db. The logic tracks share channel levels with tracks that they do not
+overlap, which made the block smaller than before. x1 and x2 span the same
+length beside the phase lines, so ph1b and ph2b now couple alike to both.
+
+The figures below come from ``signoff run signoff/rrl.toml -j 2`` on the
+extracted block (the schematic gives 0.360, 0.464 and 0.681). Capacitances are
+summed over the extracted netlist.
+
+=================  ================  ================
+Figure             Before            After
+=================  ================  ================
+loop gain, ss      0.267             0.323
+loop gain, tt      0.375             0.392
+loop gain, ff      0.505             0.568
+cp to g3           24.8 fF           1.6 fF
+cp to vm           28.3 fF           8.8 fF
+g3 to vm           17.2 fF           9.3 fF
+g3 to da and db    14.3 and 14.8 fF  7.7 and 6.9 fF
+vm to da and db    13.4 and 4.1 fF   0.5 and 0.4 fF
+cp to da and db    4.8 and 3.7 fF    6.5 and 4.6 fF
+da to db           12.7 fF           0.2 fF
+all of da and db   71.9 and 65.7 fF  35.5 and 28.5 fF
+all of ga          45.7 fF           27.9 fF
+ph1b to x1 and x2  0.26 and 0.38 fF  0.26 and 0.26 fF
+ph2b to x1 and x2  0.17 and 0.27 fF  0.17 and 0.17 fF
+area               20,663 um2        19,792 um2
+=================  ================  ================
+
+Most of what remains at ss lies in the risers of da, db and ga, whose length is
+set by the four mirror rows.
