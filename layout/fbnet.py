@@ -1,6 +1,6 @@
 """Draws fbnet with gdstk into build/gds/fbnet.gds, or the path given.
 
-One row of res_high_po units: a dummy, the first rf string, the two rg units,
+One row of res_high_po units: a dummy, the first rf string, the six rg units,
 the second rf string and a dummy. Rg sits at the centre and each rf string on
 one side of it, so a gradient along the row moves rf's parallel pair and rg
 alike and the ratio keeps only a second-order error. The strings fold from
