@@ -37,8 +37,9 @@ let gain = abs(v(out))/abs(v(sig) - v(brref))
 echo "closed_loop_gain = $&gain" > gain.txt
 
 * settled by 80 us, then ten chop periods
-* a step limit of 80 ns moved the offset by under 0.002 uV against 20 ns and saved a fifth of the time
-tran 10n 120u 0 80n
+* a step limit of 200 ns moved the offset by under 0.015 uV against 80 ns in three ss samples and
+* saved a twentieth of the time; 80 ns had moved it by under 0.002 uV against 20 ns
+tran 10n 120u 0 200n
 set wr_singlescale
 set wr_vecnames
 let vo = v(out) - v(ref)
