@@ -54,6 +54,11 @@ SAMPLER_TO = 28e-6
 OFFSET_FROM = 60e-6
 SAMPLER_END = 88e-6
 
+# lines of cp either side of an edge for its packet: before the other phase opens, and after the
+# switches' spike on cp has passed
+CP_BEFORE = (400e-9, 20e-9)
+CP_AFTER = (150e-9, 600e-9)
+
 # edge window: from before the other phase opens to after both inputs have settled
 EDGE_BEFORE = 30e-9
 EDGE_AFTER = 200e-9
@@ -63,7 +68,8 @@ MODEL_ORDER = ["fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1
                "vos_chop", "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl",
                "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2",
                "q_fb_open_ph1", "q_fb_open_ph2", "c8", "gm8",
-               "loop", "k_s", "gm3", "cint", "gm3_share", "p3_hz", "gm4", "t_release", "i3_chop", "i3_fixed", "dt"]
+               "loop", "k_s", "gm3", "cint", "gm3_share", "p3_hz", "gm4", "t_release", "i3_chop", "i3_fixed",
+               "q_cp_ph1", "q_cp_ph2", "dt"]
 
 # nets of the deck; chop_stage is extracted, so only its labelled nets are probed
 NODES = {
@@ -644,6 +650,41 @@ def gm3_offset(sampler, gm3, cint, level, start, end, share=1.0, p3_hz=math.inf)
     return (in_ph1 - in_ph2) / 2, (in_ph1 + in_ph2) / 2
 
 
+def cp_packet(sampler, level, start, end, cint, before=CP_BEFORE, after=CP_AFTER):
+    """Charge into cp at the edges of each phase, in [start, end] after the loop's release.
+
+    cp is fitted by a line before the other phase opens and by another after the edge, and
+    cint times the step between the two lines at the edge is the charge. The slopes of gm3's
+    current and the spike of the demodulator's switches stay out of it.
+    """
+    if "cp" not in sampler:
+        raise BenchError("the sampler run does not record cp")
+    released, _ = loop_release(sampler, level)
+    time = sampler["scale"]
+    cp = sampler["cp"] - sampler["ref"]
+    charges = []
+    for phase, other in (("ph1", "ph2"), ("ph2", "ph1")):
+        rises = crossings(time, sampler[phase], level, True)
+        falls = crossings(time, sampler[other], level, False)
+        steps = []
+        for edge in rises[(rises >= max(start, released)) & (rises + after[1] <= end)]:
+            earlier = falls[falls < edge]
+            if not len(earlier):
+                continue
+            gap = earlier[-1]
+            ahead = (time >= gap - before[0]) & (time <= gap - before[1])
+            behind = (time >= edge + after[0]) & (time <= edge + after[1])
+            if np.count_nonzero(ahead) < 5 or np.count_nonzero(behind) < 5:
+                raise BenchError(f"the edge at {edge * 1e6:.6g} us holds too few points for cp's packet")
+            line_ahead = np.polyfit(time[ahead] - edge, cp[ahead], 1)
+            line_behind = np.polyfit(time[behind] - edge, cp[behind], 1)
+            steps.append(line_behind[1] - line_ahead[1])
+        if not steps:
+            raise BenchError(f"the sampler window holds no {phase} edge of the released loop for cp's packet")
+        charges.append(cint * float(np.mean(steps)))
+    return charges[0], charges[1]
+
+
 def fundamental(time, vo, period, end, count, reference):
     """Chop-frequency component (V, complex) over count whole periods ending at end.
 
@@ -776,6 +817,7 @@ def measure(directory, vdd, loop):
     params["i3_chop"], params["i3_fixed"] = gm3_offset(sampler, params["gm3"], params["cint"], vdd / 2,
                                                        OFFSET_FROM, SAMPLER_END, params["gm3_share"],
                                                        params["p3_hz"])
+    params["q_cp_ph1"], params["q_cp_ph2"] = cp_packet(sampler, vdd / 2, OFFSET_FROM, SAMPLER_END, params["cint"])
 
     for name, low, high in (("gm1", 1e-6, 1e-2), ("gm6", 1e-6, 1e-1), ("a1", 1, 1e6), ("a2", 1, 1e6),
                             ("cc", 1e-13, 1e-9), ("rz", 1e2, 1e6), ("c1", 1e-15, 1e-9), ("cl", 1e-12, 1e-9),
@@ -839,6 +881,8 @@ def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
         "t_release_us": params["t_release"] * 1e6,
         "i3_chop_na": params["i3_chop"] * 1e9,
         "i3_fixed_na": params["i3_fixed"] * 1e9,
+        "q_cp_ph1_fc": params["q_cp_ph1"] * 1e15,
+        "q_cp_ph2_fc": params["q_cp_ph2"] * 1e15,
     }
     return [f"{name} = {value:.6g}" for name, value in lines.items()]
 

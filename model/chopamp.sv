@@ -37,6 +37,9 @@ module chopamp_model (
   // gm3's offset current into cp, the part its demodulator reverses and the part it does not
   real i3_chop, i3_fixed;
 
+  // charge into cp when a phase is asserted, carried by the demodulator from the mirror's side
+  real q_cp_ph1, q_cp_ph2;
+
   // integration step
   real dt;
   longint step, period_steps, gap_steps, ph1_end_steps, phase_step;
@@ -104,6 +107,8 @@ module chopamp_model (
     t_release = required("t_release");
     i3_chop   = required("i3_chop");
     i3_fixed  = required("i3_fixed");
+    q_cp_ph1  = required("q_cp_ph1");
+    q_cp_ph2  = required("q_cp_ph2");
     dt        = required("dt");
 
     if (fchop <= 0 || dt <= 0 || dt > 0.01 / fchop)
@@ -193,6 +198,8 @@ module chopamp_model (
         vmirror = settle(vmirror, chop * vga, 1.0 / (2.0 * 3.141592653589793 * p3_hz));
       vcp += dt / cint * (chop * (gm3_share * gm3 * vga + i3_chop)
                           + chop * chop * (1.0 - gm3_share) * gm3 * vmirror + i3_fixed);
+      if (ph1 && !ph1_last) vcp += q_cp_ph1 / cint;
+      if (ph2 && !ph2_last) vcp += q_cp_ph2 / cint;
     end
 
     // inp behind the bridge, fb behind rf and rg

@@ -607,6 +607,40 @@ def test_gm3_offset_without_cp_or_a_whole_phase_fails():
         model.gm3_offset(record, 1.2e-6, 2.8e-12, 0.9, 12e-6, 13e-6)
 
 
+def with_cp_packets(record, cint, packets, spike=-1e-3, width=10e-9):
+    """cp stepped by each packet over cint as its phase is asserted, with a spike of the switches on top."""
+    time = record["scale"]
+    released = record["scale"][np.nonzero(record["rst"] < 0.9)[0][0]]
+    cp = record["cp"].copy()
+    for phase, packet in zip(("ph1", "ph2"), packets):
+        for edge in model.crossings(time, record[phase], 0.9, True):
+            if edge < released:
+                continue
+            cp[time >= edge] += packet / cint
+            cp[(time >= edge) & (time < edge + width)] += spike
+    return dict(record, cp=cp)
+
+
+@pytest.mark.parametrize("packets", [(-0.15e-15, -0.32e-15), (0.4e-15, -0.1e-15)])
+def test_cp_packet_of_each_phase(packets):
+    # cp ramps at a steady slope in each phase, without gm3, so that its lines are straight
+    record = with_cp(sampler_record(0.85, 6.2e-6), 0.0, 6.6e-12, 1e-9, -0.5e-9)
+    record = with_cp_packets(record, 6.6e-12, packets)
+    measured = model.cp_packet(record, 0.9, 12e-6, 28e-6, 6.6e-12)
+    # both lines run through the gap, where no current flows, which costs about 1 nA times 6 ns
+    assert measured[0] == pytest.approx(packets[0], abs=1e-17)
+    assert measured[1] == pytest.approx(packets[1], abs=1e-17)
+
+
+def test_cp_packet_without_cp_or_an_edge_fails():
+    record = sampler_record(0.85, 6.2e-6)
+    with pytest.raises(model.BenchError, match="cp"):
+        model.cp_packet(record, 0.9, 12e-6, 28e-6, 6.6e-12)
+    record = with_cp(record, 2.2e-6, 6.6e-12, 1e-9, -0.5e-9)
+    with pytest.raises(model.BenchError, match="no"):
+        model.cp_packet(record, 0.9, 12e-6, 13e-6, 6.6e-12)
+
+
 def with_mirror(record, gm3, cint, share, p3_hz, in_ph1, in_ph2):
     """cp as in with_cp, with the part of gm3 beyond share behind the mirror's pole."""
     sign = np.where(record["ph1"] > 0.9, 1.0, np.where(record["ph2"] > 0.9, -1.0, 0.0))
