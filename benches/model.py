@@ -46,6 +46,10 @@ F_HIGH = 10e6
 COUPLING_BEFORE = 3e-9
 COUPLING_AFTER = 30e-9
 
+# fb's decay in the gap for its capacitance there: from after its peak to before the edge
+GAP_AFTER_PEAK = 0.5e-9
+GAP_BEFORE_EDGE = 1e-9
+
 # sampler run after the chopped transient, loop enabled: k_s over its phases from SAMPLER_FROM to
 # SAMPLER_TO. gm3's mirror settles over tens of us, so gm3's offset is taken after the loop has
 # settled, over the phases from OFFSET_FROM to SAMPLER_END
@@ -67,7 +71,7 @@ FLANK = 200e-9
 MODEL_ORDER = ["fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1", "p1_hz",
                "vos_chop", "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl",
                "q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2",
-               "q_fb_open_ph1", "q_fb_open_ph2", "c8", "gm8",
+               "q_fb_open_ph1", "q_fb_open_ph2", "c8", "gm8", "cn_gap",
                "loop", "k_s", "gm3", "cint", "gm3_share", "p3_hz", "gm4", "t_release", "i3_chop", "i3_fixed",
                "q_cp_ph1", "q_cp_ph2", "dt"]
 
@@ -517,6 +521,40 @@ def opening_charge(time, current, node, capacitance, edges, gaps, before=EDGE_BE
     return float(np.mean(charges))
 
 
+def gap_capacitance(time, current, node, edges, gaps, before=EDGE_BEFORE, flank=FLANK,
+                    after_peak=GAP_AFTER_PEAK, before_edge=GAP_BEFORE_EDGE):
+    """Capacitance of a node while both phases are open, from its decay into current in each gap.
+
+    From after the node's peak in the gap to before the edge, the node discharges into current
+    alone, so current less the steady current of the flank before the gap is -C d(node)/dt.
+    """
+    if len(edges) == 0 or len(gaps) != len(edges):
+        raise BenchError("every edge needs the start of its gap")
+    slope = np.gradient(node, time)
+    step = np.gradient(time)
+    slopes, currents, weights = [], [], []
+    for gap, edge in zip(gaps, edges):
+        start = gap - before
+        if start - flank < time[0] or edge > time[-1]:
+            raise BenchError(f"the edge at {edge * 1e6:.6g} us lies too near the end of the record")
+        steady = integral(time, current, start - flank, start) / flank
+        level = integral(time, node, start - flank, start) / flank
+        span = (time >= gap) & (time <= edge)
+        if not span.any():
+            raise BenchError(f"the gap before the edge at {edge * 1e6:.6g} us holds no point")
+        peak = time[span][np.argmax(np.abs(node[span] - level))]
+        inside = (time >= peak + after_peak) & (time <= edge - before_edge)
+        if np.count_nonzero(inside) < 5:
+            raise BenchError(f"the gap before the edge at {edge * 1e6:.6g} us holds too few points for its decay")
+        slopes.append(slope[inside])
+        currents.append(current[inside] - steady)
+        weights.append(step[inside])
+    slopes, currents, weights = np.concatenate(slopes), np.concatenate(currents), np.concatenate(weights)
+    if not np.any(slopes):
+        raise BenchError("the node does not move in the gaps, so its capacitance there is not defined")
+    return float(-np.sum(weights * slopes * currents) / np.sum(weights * slopes ** 2))
+
+
 def out_current(tran, params):
     """Current into out that the model's second stage, cc, rz and rf do not account for."""
     out = tran["out"] - tran["ref"]
@@ -809,6 +847,8 @@ def measure(directory, vdd, loop):
     gaps1, gaps2 = gap_starts(rises1, falls2), gap_starts(rises2, falls1)
     params["q_fb_open_ph1"] = opening_charge(time, into_network, fb, params["cn"], rises1, gaps1)
     params["q_fb_open_ph2"] = opening_charge(time, into_network, fb, params["cn"], rises2, gaps2)
+    params["cn_gap"] = gap_capacitance(time, into_network, fb, np.concatenate([rises1, rises2]),
+                                       np.concatenate([gaps1, gaps2]))
     params["c8"], params["gm8"] = fb_coupling(time, out_current(tran, params), fb, np.concatenate([rises1, rises2]),
                                               np.concatenate([gaps1, gaps2]))
 
@@ -821,7 +861,7 @@ def measure(directory, vdd, loop):
 
     for name, low, high in (("gm1", 1e-6, 1e-2), ("gm6", 1e-6, 1e-1), ("a1", 1, 1e6), ("a2", 1, 1e6),
                             ("cc", 1e-13, 1e-9), ("rz", 1e2, 1e6), ("c1", 1e-15, 1e-9), ("cl", 1e-12, 1e-9),
-                            ("cp", 1e-15, 1e-9), ("cn", 1e-15, 1e-9), ("p1_hz", 1e3, math.inf),
+                            ("cp", 1e-15, 1e-9), ("cn", 1e-15, 1e-9), ("cn_gap", 1e-15, 1e-9), ("p1_hz", 1e3, math.inf),
                             ("cint", 1e-13, 1e-10), ("gm3_share", 0.0, 1.0), ("p3_hz", 1e2, 1e8), ("k_s", 0.05, 1.0), ("t_release", 0.0, SAMPLER_END),
                             ("gm3", -1e-4, 1e-4), ("gm4", -1e-3, 1e-3),
                             ("i3_chop", -1e-6, 1e-6), ("i3_fixed", -1e-6, 1e-6)):
@@ -871,6 +911,7 @@ def figure_lines(params, gain_ph1, gain_ph2, tran_figures, model_figures):
         "q_fb_open_ph2_fc": params["q_fb_open_ph2"] * 1e15,
         "c8_ff": params["c8"] * 1e15,
         "gm8_us": params["gm8"] * 1e6,
+        "cn_gap_pf": params["cn_gap"] * 1e12,
         "loop": params["loop"],
         "k_s": params["k_s"],
         "gm3_us": params["gm3"] * 1e6,

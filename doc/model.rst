@@ -40,7 +40,7 @@ The chopper sign c is +1 in ph1, -1 in ph2 and 0 in the gaps.
    * - across cc (vcc)
      - cc dvcc/dt = ic
    * - fb's excursion (vk)
-     - settles to 0 with tau = (rf || rg) cn, steps by q_fb_open_ph1/cn when ph2 opens and by (q_fb_ph1 - q_fb_open_ph1)/cn when ph1 is asserted, and the same for ph2
+     - settles to 0 with tau = (rf || rg) cn_gap in the gaps and (rf || rg) cn while a phase is asserted, steps by q_fb_open_ph1/cn_gap when ph2 opens and by (q_fb_ph1 - q_fb_open_ph1)/cn when ph1 is asserted, and the same for ph2
    * - out (vout)
      - cl dvout/dt = -gm6 v1 - (gm6/a2) vout + ic - (vout - vn)/rf + c8 dvk/dt - gm8 vk
    * - gm3's gate (vga)
@@ -48,7 +48,7 @@ The chopper sign c is +1 in ph1, -1 in ph2 and 0 in the gaps.
    * - gm3's mirror (vmirror)
      - settles to c vga with tau = 1/(2 pi p3_hz) while a phase is asserted, held in the gaps
    * - cp (vcp)
-     - cint dvcp/dt = c (gm3_share gm3 vga + i3_chop) + c^2 (1 - gm3_share) gm3 vmirror + i3_fixed, with vcp, vga and vmirror held at 0 while loop is 0 and until tgap + t_release
+     - cint dvcp/dt = c (gm3_share gm3 vga + i3_chop) + c^2 (1 - gm3_share) gm3 vmirror + i3_fixed, with vcp, vga and vmirror held at 0 while loop is 0 and until tgap + t_release, and steps by q_cp_ph1/cint or q_cp_ph2/cint when the phase is asserted
 
 The loop settles to vout = G (vsig + vos_chop + vos_fixed) in ph1 and to
 vout = G (vsig - vos_chop + vos_fixed) in ph2, with G = (rf + rg)/rg. Chopping
@@ -81,7 +81,18 @@ the gap, so vn keeps only the net packet at the closing edge. The sink
 cascode of the second stage has its gates on fb, though, and fb's excursion
 reaches out through it as a spike about 2 ns wide. vk carries that excursion
 for the coupling alone, so the pair and the offset see the same packets as
-before.
+before. In the gap the input switches on fb are all open, and the packet
+lands on fb without the gate of the pair. fb then has cn_gap, 1.34 pF on the
+extracted tt samples against the 2.41 pF of cn with a phase held, and falls by
+33 mV where q_fb_open_ph1/cn gives 22 mV. vk therefore steps and decays on
+cn_gap while both phases are open.
+
+Each edge of gm3's demodulator moves da and db between g3 and cp, and each
+edge of the sampler moves ga between x1 and x2. The charge on the
+capacitance of these nets reaches cp as a step at every edge, of the same sign
+at both edges. The model's cp takes that step as q_cp_ph1 and q_cp_ph2.
+Without it the model's loop holds a mean of gm3 vga that the transistors'
+loop does not need, and the arc at out comes out too shallow.
 
 Parameters
 ----------
@@ -190,6 +201,14 @@ ac ratios and from test currents, never from device parameters.
      - current into cp that gm3's input does not account for, the part that reverses with the phase and the rest
      - A
      - over the middles of the phases from 60 to 88 us of the second transient, after the loop has settled, cint times the slope of v(cp) less gm3's current as in the model's cp equation, with vmirror from the record's v(ga) - v(ref) behind p3_hz, half the difference and half the sum of the ph1 and ph2 means
+   * - cn_gap
+     - capacitance at fb while both phases are open
+     - F
+     - least squares over every gap of the window, from 0.5 ns after fb's peak to 1 ns before the edge, of the current from fb into rf and rg less the mean current of the 200 ns before the gap, against -dv(fb)/dt
+   * - q_cp_ph1, q_cp_ph2
+     - charge into cp when the phase is asserted
+     - C
+     - cint times the step of v(cp) at the phase's edge, between a line fitted from 400 to 20 ns before the other phase's fall and one fitted from 150 to 600 ns after the edge, mean over the edges from 60 to 88 us of the second transient
    * - dt
      - model step
      - s
@@ -338,11 +357,55 @@ that run as well), settles with the loop from 2.00 to 0.49 mVpp within 8 us
    * - 6
      - as 5, with the diode side of gm3 behind the mirror's pole, gm3_share and p3_hz, measured from the test current into ga
      - ripple error 11.7 and 19.8 % at rrl high, 0.42 and 0.53 % at rrl low
+   * - 7
+     - as 6, every block extracted, with the step of cp at each edge, q_cp_ph1 and q_cp_ph2, measured in the second transient
+     - ripple error 19.5 and 20.4 % at rrl high, 8.47 and 1.69 % at rrl low
+   * - 8
+     - as 7, with fb's excursion on cn_gap while both phases are open, measured in the chopped transient
+     - ripple error 7.45 and 8.80 % at rrl high, 2.11 and 0.20 % at rrl low
 
 After attempt 6 gm3's tail was made half as wide again. On that circuit the
 sign-off run of commit 29d7c66 in ``.ci/run`` on a clean clone gave ripple
 errors of 17.6 and 16.2 % at rrl high (model_ripple_rrl) and 1.17 and 0.78 %
 at rrl low (model_ripple), for samples 1 and 2, chop_stage extracted.
+
+Attempts 7 and 8 were made with every block extracted, as
+signoff/chopamp.toml now simulates them. On the model of attempt 6,
+``signoff sim signoff/chopamp.toml model --corner tt --at loop=1 --samples 2
+-j 2 --out /tmp/model-run`` gave ripple errors of 27.6 and 32.4 % at rrl high,
+0.952 and 0.913 mVpp from the model against 1.315 and 1.351 mVpp from the
+transistors, and the 250 kHz component was 24 and 43 % short. The same
+command with ``--at loop=0`` and ``--out /tmp/model-run0`` gave 8.47 and
+1.69 % at rrl low. Reduced from the saved records with 15 ns before and 30 ns
+after every edge left out, as a mean over the ten periods of the window, the
+arc at out at rrl high spanned 0.600 and 0.426 mV in the model against 0.749
+and 0.579 mV in the transistors, while at rrl low the two agreed within 2 %.
+
+The transistors' cp steps by -0.023 and -0.049 mV at the ph1 and ph2 edges on
+sample 1, and by -0.053 and -0.046 mV on sample 2, where the model's cp had no
+step. Attempt 7 gives the model these steps, -0.15 and -0.32 fC on sample 1 and
+-0.34 and -0.30 fC on sample 2 with cint of 6.58 and 6.56 pF. Its arcs span
+0.701 and 0.561 mV, and the 250 kHz component comes within 1.6 and 8.2 %. Its
+run, with ``--out /tmp/model-run-a7``, gave 19.5 and 20.4 % at rrl high, so
+sample 2 still missed the row. Its rrl-low figures come from the model of
+attempt 7 on the saved records of /tmp/model-run0, since cp is held there.
+
+What was left was the spike as the gap opens, -0.52 mV in the transistors'
+output on sample 1 against -0.29 mV in the model, at both levels of rrl. It
+is a larger share of the 1.3 mVpp at rrl high than of the 2.5 and 10 mVpp at
+rrl low. Attempt 8 measured cn_gap at 1.341 and 1.342 pF at rrl high, and at
+1.412 and 1.409 pF in the rrl-low run. Its run, ``signoff sim
+signoff/chopamp.toml model --corner tt --at loop=0,1 --samples 2 -j 2 --out
+/tmp/model-run-a8``, gave 1.217 and 1.232 mVpp from the model against the same
+transistor figures at rrl high, errors of 7.45 and 8.80 %, and 2.11 and 0.20
+% at rrl low. The 250 kHz component at rrl high is within 1.6 and 8.2 %, and
+its phase within 2.6 degrees.
+
+The model's loop still settles with less overshoot than the transistors'.
+Taken as means over whole periods of the chopped transient of sample 2 at rrl
+high, the transistors' cp passes its final -6.08 mV by 1.4 mV, and the model
+of attempt 8 passes its final -5.83 mV by 0.4 mV. Both have settled within
+0.1 mV by 60 us, before the row's window.
 
 Without KLU the whole run of both samples at both levels of rrl takes about
 two minutes with ``-j 2``, and about three with the second transient of

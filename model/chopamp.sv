@@ -28,6 +28,9 @@ module chopamp_model (
   // fb's share of the packet as the other phase opens, and its coupling to out through the sink cascode
   real q_fb_open_ph1, q_fb_open_ph2, c8, gm8;
 
+  // capacitance at fb while both phases are open, which leaves out the pair's gate
+  real cn_gap;
+
   // ripple-reduction loop: enable, sampler attenuation, gm3, integrator, correction pair, release
   real loop, k_s, gm3, cint, gm4, t_release;
 
@@ -97,6 +100,7 @@ module chopamp_model (
     q_fb_open_ph2 = required("q_fb_open_ph2");
     c8        = required("c8");
     gm8       = required("gm8");
+    cn_gap    = required("cn_gap");
     loop      = required("loop");
     k_s       = required("k_s");
     gm3       = required("gm3");
@@ -117,6 +121,8 @@ module chopamp_model (
       $fatal(1, "chopamp_model: the gap does not fit in both phases");
     if (loop != 0 && loop != 1)
       $fatal(1, "chopamp_model: +loop= must be 0 or 1");
+    if (cn_gap <= 0)
+      $fatal(1, "chopamp_model: the capacitance at fb in the gap must be positive");
     if (cint <= 0)
       $fatal(1, "chopamp_model: the integrator capacitance must be positive");
     if (gm3_share < 0 || gm3_share > 1 || p3_hz <= 0)
@@ -163,8 +169,8 @@ module chopamp_model (
 
     // fb's excursion opens with the gap and closes with the phase
     vk_last = vk;
-    if (!ph2 && ph2_last) vk += q_fb_open_ph1 / cn;
-    if (!ph1 && ph1_last) vk += q_fb_open_ph2 / cn;
+    if (!ph2 && ph2_last) vk += q_fb_open_ph1 / cn_gap;
+    if (!ph1 && ph1_last) vk += q_fb_open_ph2 / cn_gap;
     if (ph1 && !ph1_last) vk += (q_fb_ph1 - q_fb_open_ph1) / cn;
     if (ph2 && !ph2_last) vk += (q_fb_ph2 - q_fb_open_ph2) / cn;
 
@@ -208,7 +214,7 @@ module chopamp_model (
     vn_mean = settle_mean(vn, vout * rg / (rf + rg), rn * cn);
     vp = settle(vp, vsig, rs * cp);
     vn = settle(vn, vout * rg / (rf + rg), rn * cn);
-    vk = settle(vk, 0.0, rn * cn);
+    vk = settle(vk, 0.0, rn * (chop == 0 ? cn_gap : cn));
 
     // input chopper, gates held in the gaps
     if (chop != 0)

@@ -527,6 +527,25 @@ def test_fb_coupling_fails_on_a_still_fb_or_missing_gaps():
         model.fb_coupling(time, np.zeros_like(time), node, edges, gaps[:-1])
 
 
+@pytest.mark.parametrize("capacitance", [1.4e-12, 2.3e-12])
+def test_gap_capacitance_from_the_decay_in_each_gap(capacitance):
+    time, current, node, rises1, rises2, falls = fb_record((-55e-15, -50e-15), (50e-15, 52e-15),
+                                                           tau=capacitance * 1e3, capacitance=capacitance)
+    edges = np.concatenate([window_edges(rises1), window_edges(rises2)])
+    measured = model.gap_capacitance(time, current, node, edges, model.gap_starts(edges, falls))
+    assert measured == pytest.approx(capacitance, rel=0.02)
+
+
+def test_gap_capacitance_fails_on_a_still_node_or_missing_gaps():
+    time, current, node, rises1, _, falls = fb_record((-55e-15, -50e-15), (50e-15, 52e-15))
+    edges = window_edges(rises1)
+    gaps = model.gap_starts(edges, falls)
+    with pytest.raises(model.BenchError, match="does not move"):
+        model.gap_capacitance(time, current, np.zeros_like(time), edges, gaps)
+    with pytest.raises(model.BenchError):
+        model.gap_capacitance(time, current, node, edges, gaps[:-1])
+
+
 def test_out_current_counts_the_second_stage_rz_and_rf():
     time = np.linspace(0, 1e-6, 1001)
     params = {"cl": 10e-12, "gm6": 250e-6, "a2": 500.0, "rz": 10e3, "rf": 100e3}

@@ -384,15 +384,27 @@ def test_gm3_offset_leaves_a_ripple_only_with_the_loop(tmp_path, monkeypatch, mo
 def test_fb_packet_as_the_gap_opens_reaches_out_only_through_c8(tmp_path, monkeypatch, model_bench):
     ripple = {}
     for c8, opening in ((0.0, -50e-15), (0.2e-12, -50e-15), (0.2e-12, 50e-15), (0.4e-12, -50e-15)):
-        _, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, cn=2e-12, c8=c8, gm8=0.0,
+        _, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, cn=2e-12, cn_gap=2e-12, c8=c8, gm8=0.0,
                                      q_fb_open_ph1=opening, q_fb_open_ph2=opening)
         ripple[c8, opening] = figures["ripple_mvpp"]
-    # fb's excursion of q/cn, divided by cl over c8, less what it loses in its first step
+    # fb's excursion of q/cn_gap, divided by cl over c8, less what it loses in its first step
     reach = 0.2e-12 * 50e-15 / (2e-12 * 10e-12) * 1e3
     assert ripple[0.0, -50e-15] < 1e-3
     assert 0.5 * reach < ripple[0.2e-12, -50e-15] < 1.5 * reach
     assert ripple[0.2e-12, 50e-15] == pytest.approx(ripple[0.2e-12, -50e-15], rel=0.02)
     assert ripple[0.4e-12, -50e-15] == pytest.approx(2 * ripple[0.2e-12, -50e-15], rel=0.02)
+
+
+def test_fb_excursion_in_the_gap_rests_on_cn_gap(tmp_path, monkeypatch, model_bench):
+    ripple = {}
+    # rf and rg ten times the usual, so that the excursion outlasts the model's step
+    for cn_gap in (2e-12, 1e-12):
+        _, _, _, figures = short_run(tmp_path, monkeypatch, model_bench, rf=990e3, rg=10e3, cn=2e-12,
+                                     cn_gap=cn_gap, c8=0.2e-12, gm8=0.0, q_fb_open_ph1=-50e-15,
+                                     q_fb_open_ph2=-50e-15)
+        ripple[cn_gap] = figures["ripple_mvpp"]
+    # half the capacitance doubles the excursion, which also decays twice as fast
+    assert 1.7 < ripple[1e-12] / ripple[2e-12] < 2.0
 
 
 def test_loop_level_other_than_0_or_1_stops_the_model(tmp_path, model_bench):

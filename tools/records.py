@@ -38,7 +38,7 @@ from chopped import RecordError  # noqa: E402
 MODEL_PARAMETERS = [
     "fchop", "duty", "tgap", "rs", "cp", "rf", "rg", "cn", "gm1", "a1", "p1_hz", "vos_chop",
     "vos_fixed", "c1", "cc", "rz", "gm6", "a2", "cl", "q_inp_ph1", "q_inp_ph2", "q_fb_ph1",
-    "q_fb_ph2", "q_o1_ph1", "q_o1_ph2", "q_fb_open_ph1", "q_fb_open_ph2", "c8", "gm8", "loop", "k_s",
+    "q_fb_ph2", "q_o1_ph1", "q_o1_ph2", "q_fb_open_ph1", "q_fb_open_ph2", "c8", "gm8", "cn_gap", "loop", "k_s",
     "gm3", "cint", "gm3_share", "p3_hz", "gm4", "t_release", "i3_chop", "i3_fixed", "q_cp_ph1", "q_cp_ph2", "dt",
 ]
 PACKETS = ["q_inp_ph1", "q_inp_ph2", "q_fb_ph1", "q_fb_ph2", "q_o1_ph1", "q_o1_ph2", "q_fb_open_ph1", "q_fb_open_ph2",
