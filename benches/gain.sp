@@ -23,7 +23,8 @@ xdut inp ref out clk enable vdd 0 chopamp
 cl out 0 10p
 
 * each level settles for 80 us, then ten chop periods are averaged
-.tran 10n 240u 0 80n
+* a 200 ns step limit moved the gain by under 0.004 dB against 80 ns at ss and in one tt sample
+.tran 10n 240u 0 200n
 * klu: a quarter less time than the default solver on these transients
 .option klu
 

@@ -373,3 +373,51 @@ area               20,663 um2        19,792 um2
 
 Most of what remains at ss lies in the risers of da, db and ga, whose length is
 set by the four mirror rows.
+
+Swing sweep falling back to gmin stepping
+-----------------------------------------
+
+The first dc sweep of the swing bench took 3 min 22 s at one point: every
+sweep point of the whole amplifier failed Newton's iteration from the previous
+point and fell back to gmin stepping, with an iteration limit of 50 or 1000
+alike. The sweep converged from point to point with ideal phase sources in
+place of clkgen, or without rrl, so the default sparse solver's pivoting on
+the held clock generator and loop was the cause. With KLU every point
+converges directly, and a sweep of 230 points takes about 10 s.
+
+CPU budget missed with every block extracted
+--------------------------------------------
+
+The first ``make check`` with every block taken from its extraction used
+15,706 s of user plus system CPU, against 11,279 s with schematics for all
+blocks but chop_stage and a budget of 12,000 s. One offset run at ss, 1.6 V,
+85 C took 31.5 s against 25.5 s. ngspice's own counts put two thirds of it in
+loading the devices, and removing fbnet's 790 extracted capacitors from a copy
+of the netlist alone saved 5.8 s: the 200 units of 2 kOhm left 196 nodes, each
+coupled to its neighbours, to out and to the substrate. fbnet was rebuilt from
+72 units of 6 kOhm (two strings of 33 for Rf, six in parallel for Rg, the same
+99 and 1 kOhm), which extracts to 164 capacitors and ran the same offset 13 %
+faster with the offset 0.1 uV away. The offset bench's step limit went from
+80 to 200 ns, which moved three ss samples by under 0.015 uV and saved a
+twentieth.
+
+Bias faults no longer reaching the circuit
+------------------------------------------
+
+With bias drawn, the two planted bias faults still patched only
+cells/bias.spice, which the amplifier's runs no longer simulate, so neither
+the bandwidth nor the startup row saw them and both fault checks failed. Each
+patch now changes the drawing in layout/bias.py and the schematic alike, so
+the extracted block carries the fault and still matches its schematic, and the
+fault is rebuilt with ``make gds``.
+
+Settling row blind to a loop that runs away
+-------------------------------------------
+
+With the correction pair's gates crossed and every block extracted, the loop
+ran away to a steady ripple of 58 to 74 mVpp at ss and 171 to 1,909 mVpp at ff,
+yet ripple_settling gave 0 us in every sample. The row counts the periods
+whose swing exceeds the final swing, and a ripple that grows to its final
+value never exceeds it. The own row ripple_corners holds the ripple in the
+same runs at ff to the specification's 60 mVpp, and the planted fault aims at
+it.

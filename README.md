@@ -60,14 +60,26 @@ settling figure is the worst of five samples at ss and at ff from the
 sign-off run below. Disabling the loop moved the offset's sigma from 8.9 to
 6.6 uV in the same samples.
 
-The first stage, chop_stage, is drawn by `layout/chop_stage.py` and every row
-of the amplifier is simulated on its extracted netlist. The input chopper and
-the demodulator are mirror images about the pair's axis, the pair is an
-ABBA/BAAB array with dummies, the correction pair's fingers sit above the
-outer input fingers on either side of the axis, and the loads are in a
-checkerboard. The core measures 53.7 um by 69.4 um (3,727 um2).
+Every block is drawn by its own gdstk script in `layout/` (`make gds`), signed
+off alone by its configuration in `signoff/` (Magic and KLayout DRC with zero
+errors, netgen LVS, capacitance-only extraction and one row on the block), and
+simulated from its extracted netlist in every row of the amplifier. Only the
+nets between blocks keep estimated wire loads, in `cells/amp.spice` and
+`cells/chopamp.spice`.
+
+| Block | Size | Area | Matching as drawn | Own row |
+|---|---|---|---|---|
+| chop_stage | 53.7 x 69.4 um | 3,727 um2 | choppers mirror images about the pair's axis, pair ABBA/BAAB with dummies, correction fingers above the outer pair fingers, loads in a checkerboard | switch on-resistance, phase-line coupling |
+| stage2 | 182.4 x 110.1 um | 20,088 um2 | sink and cascode units on one pitch with dummies, M6 in two rows like the loads, Miller MIM array beside Rz, filter and bypass in a column apart from o1 and out | second-stage gain A2 |
+| bias | 77.1 x 26.9 um | 2,074 um2 | diode between two pairs of wide units with dummies, resistor strip between dummy strips, lvt mirror ABBA | unit current at tt |
+| clkgen | 134.5 x 14.4 um | 1,942 um2 | ph2 path the mirror image of the ph1 path about the input buffer | shortest non-overlap gap |
+| fbnet | 110.3 x 24.0 um | 2,649 um2 | one row: dummy, Rf string, six Rg units, Rf string, dummy | DC ratio as a gain |
+| rrl | 120.8 x 163.9 um | 19,792 um2 | sampling and integrating capacitors common-centroid, gm3 pair ABBA, mirror halves and follower cross-coupled about one centroid with dummies, switches symmetric to the phase lines | loop gain per chop period |
 
 ![chop_stage](doc/chop_stage.png)
+
+The other blocks' plots are `doc/stage2.png`, `doc/bias.png`,
+`doc/clkgen.png`, `doc/fbnet.png` and `doc/rrl.png` (`make layout-png`).
 
 ## Results
 
@@ -168,15 +180,15 @@ lifts the switch's gate with the supply, to 1.13 V, until the bias starts near
 | stage2 | o1 out cm vbn vdd vss | lvt PMOS common source, cascoded NMOS sink, Cc, Rz, sink-gate filter |
 | bias | vbn vdd vss | constant-gm beta multiplier with start-up |
 | clkgen | clk ph1 ph1b ph2 ph2b vdd vss | input buffer, non-overlap latch, drivers |
-| fbnet | out fb ref vss | 200 res_high_po units of 2 kOhm, bodies on vss |
+| fbnet | out fb ref vss | 72 res_high_po units of 6 kOhm, bodies on vss |
 | rrl | out ph1 ph1b ph2 ph2b rrl cp cn vbn vdd vss | sampler, chopped gm3, integrator, clock-loss detector and reset; cn is the reference (ref) |
 
 ## Commands
 
     make run         # chopped typical-corner transient: gain, offset, ripple and supply current
     make check       # pytest, then signoff run on every configuration in signoff/
-    make gds         # draws chop_stage into build/gds/chop_stage.gds
-    make layout-png  # redraws doc/chop_stage.png from the GDS
+    make gds         # draws every block of layout/ into build/gds/BLOCK.gds
+    make layout-png  # redraws doc/BLOCK.png of every block from its GDS
     make crossings   # shortest bench of each block at the crossings, into doc/crossings.rst
     make ripple-modes  # output ripple at tt, 20 samples, with the loop disabled and enabled
     make model-params          # model parameters of tt mismatch sample 1, into build/model/params_tt.txt
@@ -203,14 +215,20 @@ The project needs the `signoff` command, which is installed on the build
 machines. It runs every bench of `signoff/chopamp.toml` at the typical, slow
 and fast corners, with fixed-seed mismatch where a row asks for it, and holds
 each figure to the specification's limits, which are kept unchanged in
-`signoff/chopamp.limits.toml`. chop_stage takes its extracted netlist there.
+`signoff/chopamp.limits.toml`. Every block takes its extracted netlist there.
 The locked rows run with the ripple-reduction loop enabled, except the model
 row, which compares the model with the transistors with the loop disabled;
 the held-clock benches (ac, loop, noise, frozen) see the loop in reset, as the
 amplifier itself does while its clock is held.
-`signoff/chop_stage.toml` checks the drawn core alone: Magic and KLayout DRC,
-LVS with netgen, capacitance-only extraction, the switch row, and the
-coupling rows read from the extracted capacitors. Only a last line of SIGNOFF
+`signoff/chop_stage.toml`, `stage2.toml`, `bias.toml`, `clkgen.toml`,
+`fbnet.toml` and `rrl.toml` check each drawn block alone: Magic and KLayout
+DRC, LVS with netgen, capacitance-only extraction, the block's own row and its
+area. For chop_stage these are the switch row and the coupling rows read from
+the extracted capacitors.
+
+signoff takes an x line of a deck that holds a drawn cell's name as a word for
+an instance of that cell and renames the probes below it, so the decks call
+the amplifier's enable net `enable`, never `rrl`. Only a last line of SIGNOFF
 PASS means signed off. SIGNOFF OPEN means that everything that failed is
 listed, with its reason, in `signoff/pending`.
 
