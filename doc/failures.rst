@@ -399,7 +399,11 @@ coupled to its neighbours, to out and to the substrate. fbnet was rebuilt from
 99 and 1 kOhm), which extracts to 164 capacitors and ran the same offset 13 %
 faster with the offset 0.1 uV away. The offset bench's step limit went from
 80 to 200 ns, which moved three ss samples by under 0.015 uV and saved a
-twentieth.
+twentieth. The next ``make check`` still used 13,111 s, 30 s for each of the
+378 offset runs against 25.9 s before. The offset bench now runs at trtol 12
+in place of 7, which moved eleven samples by at most 0.6 uV (trtol 14 moved
+two by 2 uV) and saves about an eighth of each run, and the crossed-correction
+fault moved to rrl's configuration.
 
 Bias faults no longer reaching the circuit
 ------------------------------------------
@@ -418,6 +422,8 @@ With the correction pair's gates crossed and every block extracted, the loop
 ran away to a steady ripple of 58 to 74 mVpp at ss and 171 to 1,909 mVpp at ff,
 yet ripple_settling gave 0 us in every sample. The row counts the periods
 whose swing exceeds the final swing, and a ripple that grows to its final
-value never exceeds it. The own row ripple_corners holds the ripple in the
-same runs at ff to the specification's 60 mVpp, and the planted fault aims at
-it.
+value never exceeds it. The own row ripple_corners now holds the ripple in
+the same runs at ff to the specification's 60 mVpp. The planted fault moved to
+rrl's own configuration, whose loop-gain bench instances the amplifier from
+amp.spice: with the pair crossed it gives a loop gain of -0.34 at ss and -2.9
+at ff, in three short runs in place of five offset runs.
