@@ -277,7 +277,9 @@ def build_table(run, config, root=ROOT):
         own = [entry for entry in entries if entry["row"] == row["name"]]
         bench, _, figure = row["figure"].partition(".")
         model = bench == "model"
-        layout_figure = bench in library and figure.startswith(("area", "width", "height"))
+        # a cell's own size, or a command that sums the drawn blocks' areas
+        layout_figure = (bench in library and figure.startswith(("area", "width", "height"))
+                         or figure.endswith("_um2"))
 
         if not own:
             cells = ["not run"] * 3
@@ -304,7 +306,10 @@ def build_table(run, config, root=ROOT):
         if own and {entry["unit"] for entry in own} != {row.get("unit", "")}:
             raise ValueError(f"row {row['name']}: the unit in values.csv is not {row.get('unit', '')!r}")
 
-        source = f"layout ({bench})" if layout_figure else source_text(extracted, schematic, model)
+        if layout_figure:
+            source = f"layout ({bench})" if bench in library else f"layout ({', '.join(sorted(drawn))})"
+        else:
+            source = source_text(extracted, schematic, model)
         lines.append([row.get("about", row["name"]), conditions_text(row, corners, layout_figure), *cells,
                       row.get("unit", ""), limit_text(row), typical_from, source,
                       f"{row['name']} ({status_text(item)})"])
