@@ -36,7 +36,7 @@ crossings: gds
 # output ripple at tt with the loop disabled and enabled, 20 mismatch samples each, outside check
 .PHONY: ripple-modes
 ripple-modes: gds
-	$(SIGNOFF) sim tools/ripple_modes.toml offset -j 4 --out build/ripple-modes
+	$(SIGNOFF) sim tools/ripple_modes.toml offset -j 8 --out build/ripple-modes
 
 # model parameters of the first fixed-seed mismatch sample at tt, measured by the model bench
 .PHONY: model-params
