@@ -28,6 +28,11 @@ cl out 0 10p
 * klu: a quarter less time than the default solver on these transients
 .option klu
 
+* the injected charge cancels between the two levels, so a loose trtol costs the gain little:
+* trtol 20 moved it by at most 0.02 dB against the default 7 at ss, ff and one tt sample, in 60 %
+* of the time
+.option trtol=20
+
 .control
 set num_threads=1
 run

@@ -32,8 +32,8 @@ cl out 0 10p
 set num_threads=1
 save v(out) v(sig) v(brref)
 
-* 10 mV a step at the output
-dc vsig $&sweep_low $&sweep_high 100u
+* 20 mV a step at the output
+dc vsig $&sweep_low $&sweep_high 200u
 set wr_singlescale
 set wr_vecnames
 let vin = v(sig) - v(brref)

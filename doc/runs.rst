@@ -1,16 +1,15 @@
 Sign-off runs
 =============
 
-Every row of ``signoff/chopamp.toml`` simulates chop_stage from its extracted
-layout (capacitance only) and the other cells from their schematics. Every
-deck runs ngspice on one thread (``set num_threads=1`` opens each .control
-section), and the chopped transients use the KLU solver and a step limit of
-80 ns. One offset run with the ripple-reduction loop enabled (ss, 1.6 V,
--40 C, one mismatch sample, 120 us chopped record, extracted chop_stage)
-took 27.7 s of CPU with the default step limit of 20 ns and 22.0 s with
-80 ns, on a machine busy with seven other runs, and the schematic of the same
-point took 31.2 s with the default solver and 24.2 s with KLU (recorded
-below). The table counts the runs of one ``signoff run signoff/chopamp.toml``.
+Every row of ``signoff/chopamp.toml`` simulates all six blocks from their
+extracted layouts (capacitance only). Every deck runs ngspice on one thread
+(``set num_threads=1`` opens each .control section), and the chopped
+transients use the KLU solver and a step limit of 200 ns; the offset bench
+also runs at reltol 1e-4 and trtol 12. One offset run at ss, 1.6 V, 85 C
+without mismatch took 25.5 s of CPU with only chop_stage drawn, 31.5 s with
+every block extracted and fbnet of 200 units, and 27.0 s with fbnet of 72
+units (idle machine, recorded in the design failures). The table counts the
+runs of one ``signoff run signoff/chopamp.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +32,9 @@ below). The table counts the runs of one ``signoff run signoff/chopamp.toml``.
    * - offset_rrl_low
      - offset
      - 20 (ss, 1.6 V, -40 C, loop disabled)
-   * - ripple_settling
+   * - ripple_settling, ripple_corners
      - offset
-     - 2 corners x 5 samples = 10
+     - 2 corners x 5 samples = 10, shared
    * - o1_balance_chopped
      - offset
      - 2 corners x 2 temperatures x 2 common modes = 8, no mismatch
@@ -72,21 +71,64 @@ below). The table counts the runs of one ``signoff run signoff/chopamp.toml``.
    * - model_ripple, model_ripple_rrl
      - model (one ngspice run and one model run a sample)
      - 2 samples at tt, each with the loop disabled and enabled = 4
-   * - bias fault against bandwidth
+   * - output_swing_high, output_swing_low
+     - swing (dc sweep)
+     - 3 corners x 2 common modes = 6, at 1.6 V
+   * - psrr_1k, psrr_250k
+     - psrr
+     - 3
+   * - block areas and their sum
+     - area (command), and each drawn cell
+     - 1
+   * - bias fault against bandwidth, rebuilt with ``make gds``
      - ac
      - 3
-   * - crossed correction pair against ripple_settling
-     - offset
-     - 10
 
-The 388 offset runs carry most of the CPU time. ``make check``, with pytest
-and both configurations, used 11,971 s of user plus system CPU time (GNU
-time, printed by ``.ci/run``) on a clean clone of 29d7c66 on eight cores, and
-took 1,815 s. The budget is 12,000 s, so that a build machine with two cores
-finishes within two hours. After that run the frozen bench's held transient
-was given a step limit of 200 ns, which left its figures unchanged to the
-printed digit on one sample and took 0.7 s in place of 2.7 s. Before the loop, with two ngspice threads a run and neither KLU nor the
-80 ns step limit, the same command used 11,890 s.
+The 378 offset runs carry most of the CPU time. ``make check``, with pytest
+and every configuration, used the user plus system CPU time below (GNU time,
+printed by ``.ci/run``) on eight cores. The budget is 12,000 s, so that a
+build machine with two cores finishes within two hours.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Blocks simulated from their extraction
+     - Offset run, mean
+     - make check CPU
+   * - clean clone of 29d7c66
+     - chop_stage
+     - 25.9 s
+     - 11,971 s
+   * - first run with every block drawn, fbnet of 200 units, a helper's runs beside it
+     - all six
+     - 39.2 s
+     - 15,706 s
+   * - fbnet of 72 units, 200 ns step limit, a helper's runs beside it
+     - all six
+     - 35.2 s
+     - 13,804 s
+   * - the same, machine otherwise idle
+     - all six
+     - 30.0 s
+     - 13,111 s
+   * - clean clone of f15f437: offset bench at trtol 12, crossed-correction
+       fault in rrl's configuration
+     - all six
+     - 28.2 s
+     - 12,310 s
+
+The mean is the wall time of the offset runs, eight at a time. After the
+f15f437 run the gain bench was given trtol 20 (the injected charge cancels
+between its two levels; the gain moved by at most 0.02 dB at ss, ff and one
+tt sample, and a run took 12 to 14 s in place of 20 to 21 s) and the swing
+sweep a step of 200 uV (both ends moved by under 1 mV at ff, 1.6 V), which
+together take about 270 s off the f15f437 figure. A tighter offset bench was
+tried and refused: trtol 13 and 14 moved single samples by 1 to 2.3 uV, a
+charge tolerance of 1e-13 C halved the run time but moved samples by up to
+3.2 uV, a 400 ns step limit saved nothing, and ending the record at 100 or
+110 us lowered the offset rows by up to 2.7 uV, because the offset still
+creeps after 80 us. The offset row set itself (378 runs) is unchanged.
 
 Recorded runs
 -------------
@@ -243,11 +285,12 @@ Clock loss and return
 
 Ripple with the loop disabled and enabled
    ``make ripple-modes`` runs the offset bench at tt, 1.8 V, 27 C on the same
-   20 mismatch samples with the loop disabled and enabled (extracted
-   chop_stage, commit 039c41c). The ripple, |mean| + 3 sigma, is 32.6 mVpp
-   disabled and 1.40 mVpp enabled, 23 times less (27.4 dB). The offset's
-   sigma is 6.6 uV disabled and 8.9 uV enabled, with means of 11.8 and
-   11.2 uV.
+   20 mismatch samples with the loop disabled and enabled (every block
+   extracted, commit f15f437). The ripple, |mean| + 3 sigma, is 37.6 mVpp
+   disabled and 1.78 mVpp enabled, 21 times less (26.5 dB). The offset's
+   sigma is 6.2 uV disabled and 6.0 uV enabled, with means of 9.0 and
+   10.0 uV. The same run with only chop_stage drawn (commit 039c41c) gave
+   32.6 and 1.40 mVpp, and sigmas of 6.6 and 8.9 uV.
 
 Slow supply ramp
    A copy of the startup bench with a 1 ms ramp to 1.6 V and a 1.2 ms record

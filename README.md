@@ -51,14 +51,14 @@ the clock returns.
 
 | Mode | rrl | Output ripple | Notes |
 |---|---|---|---|
-| chopped | low | gm1 Vos1 / (2 fchop Cc), 32.6 mVpp | the amplifier as signed off before the loop |
-| ripple-reduced | high | 1.40 mVpp, 23 times less | settles within 24 us of the clock's start at ss and ff |
+| chopped | low | gm1 Vos1 / (2 fchop Cc), 37.6 mVpp | the amplifier as signed off before the loop |
+| ripple-reduced | high | 1.78 mVpp, 21 times less | settles within 36 us of the clock's start at ss and ff |
 
 The ripple figures are |mean| + 3 sigma over 20 mismatch samples at tt,
-1.8 V, 27 C, from `make ripple-modes` (extracted chop_stage), and the
-settling figure is the worst of five samples at ss and at ff from the
-sign-off run below. Disabling the loop moved the offset's sigma from 8.9 to
-6.6 uV in the same samples.
+1.8 V, 27 C, from `make ripple-modes` (every block extracted, commit
+f15f437), and the settling figure is the worst of five samples at ss and at ff
+from the sign-off run below. Disabling the loop moved the offset's sigma from
+6.0 to 6.2 uV in the same samples.
 
 Every block is drawn by its own gdstk script in `layout/` (`make gds`), signed
 off alone by its configuration in `signoff/` (Magic and KLayout DRC with zero
@@ -83,63 +83,74 @@ The other blocks' plots are `doc/stage2.png`, `doc/bias.png`,
 
 ## Results
 
-All figures come from `signoff run` on both configurations in `.ci/run` on a
-clean clone of commit 29d7c66 on 2026-12-25, with the ripple-reduction loop
-enabled (rrl high) unless a row says otherwise. In `signoff/chopamp.toml`
-chop_stage is simulated from its extracted layout (capacitance only) and
-stage2, bias, clkgen, fbnet and rrl from their schematics with estimated wire
-loads, so the Source column says "extracted" for these rows. signoff's own
-table labels them "met on the schematic", because not every cell is
-extracted. Each figure is the worst case over the row's corners and points.
-The offset and ripple rows give |mean| + 3 sigma over 20 fixed-seed mismatch
-samples, and the gain mismatch row the range of its 20 samples. The datasheet
+All figures come from `signoff run` on every configuration in `.ci/run` on a
+clean clone of commit f15f437 on 2026-12-26, with the ripple-reduction loop
+enabled (rrl high) unless a row says otherwise. Every row of
+`signoff/chopamp.toml` simulates all six blocks from their extracted layouts
+(capacitance only), so the Source column says "extracted, all blocks". Each
+figure is the worst case over the row's corners and points. The offset and
+ripple rows give |mean| + 3 sigma over 20 fixed-seed mismatch samples, and the
+gain mismatch row the range of its 20 samples. The datasheet
 (`doc/datasheet.rst`) gives the minimum, typical and maximum of every row.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| residual offset, chopping | within +/-100 uV | -30.8 uV | tt, 1.6 V, 85 C | extracted, 20 samples |
-| residual offset at vcm 0.72 V | within +/-100 uV | 56.2 uV | tt, 1.6 V, -40 C | extracted, 20 samples |
-| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -31.0 uV | tt, 1.6 V, 85 C, 49.7 % | extracted, 20 samples |
-| residual offset, loop disabled | within +/-100 uV | -28.8 uV | ss, 1.6 V, -40 C | extracted, 20 samples |
-| offset with clocks frozen (reported) | none | -1.80 mV | tt, 1.6 V, -40 C | extracted, 20 samples |
-| closed-loop gain, typical | 38.8 to 40.2 dB | 39.76 to 39.77 dB | tt, vcm 0.72 and 0.90 V | extracted |
-| closed-loop gain, every corner | 38.8 to 40.2 dB | 39.74 to 39.77 dB | all | extracted |
-| closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.72 to 39.89 dB | tt, vcm 0.90 V | extracted, 20 samples |
-| closed-loop gain 40 us after the clock stops | 38.8 to 40.2 dB | 39.77 to 39.79 dB | all | extracted |
-| -3 dB bandwidth | 10 kHz or more | 12.70 kHz | ss | extracted |
-| -3 dB bandwidth at -40 and 85 C | 10 kHz or more | 12.31 kHz | ss, 85 C | extracted |
-| loop phase margin, also at -40 and 85 C | 60 deg or more | 91.2 deg | ff, 85 C | extracted |
-| unity-gain phase margin (stretch) | 50 deg or more | 54.9 deg | ff | extracted |
-| white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 23.9 nV/rtHz | ff | extracted |
-| the same at -40 and 85 C | 30 nV/rtHz or less | 27.9 nV/rtHz | ss, 85 C | extracted |
-| bias start-up from a 10 us ramp | 20 us or less | 13.2 us | ss, 1.6 V | extracted |
-| supply current | 120 uA or less | 72.0 uA | tt | extracted |
-| output ripple (stretch) and residual ripple | 60 and 3 mVpp or less | 1.40 mVpp | tt | extracted, 20 samples |
-| ripple settling after the clock starts | 60 us or less | 24 us | ss, sample 1 | extracted, 5 samples at ss and ff |
-| model ripple against transistors, loop disabled | 20 % or less | 1.17 % | tt, sample 1 | model against extracted, 2 samples |
-| model ripple against transistors, loop enabled | 20 % or less | 17.6 % | tt, sample 1 | model against extracted, 2 samples |
-| chop_stage area (reported) | none | 3,727 um2 | drawn core | layout |
-| first-stage gain A1 | 42 dB or more | 42.5 dB | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| pair VDS - VDSsat | 50 mV or more | 298 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| tail VDS - VDSsat | 50 mV or more | 76 mV | ff, 1.6 V, 85 C, vcm 0.72 V | extracted |
-| switch on-resistance, both choppers | 2 kOhm or less | 1.61 kOhm | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| v(o1) - v(g), clock held, no mismatch | within +/-0.5 mV | -0.43 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| v(o1) - v(g), chopped, loop running, no mismatch | within +/-0.5 mV | -0.41 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted |
-| clock non-overlap | 3 to 10 ns | 4.19 to 8.08 ns | ff to ss | extracted |
-| phase-to-complement skew | 1 ns or less | 0.16 ns | ff | extracted |
-| phase-line and correction-gate coupling, g1 against g2 and d1 against d2 | 0.2 fF or less | 0.02 fF | drawn core | extracted capacitors |
+| residual offset, chopping | within +/-100 uV | -27.4 uV | ss, 1.6 V, -40 C | extracted, all blocks, 20 samples |
+| residual offset at vcm 0.72 V | within +/-100 uV | 51.4 uV | tt, 1.6 V, -40 C | extracted, all blocks, 20 samples |
+| residual offset at 49.7 % and 50.3 % duty | within +/-100 uV | -28.8 uV | ss, 1.6 V, -40 C, 49.7 % | extracted, all blocks, 20 samples |
+| residual offset, loop disabled | within +/-100 uV | -33.5 uV | ss, 1.6 V, -40 C | extracted, all blocks, 20 samples |
+| offset with clocks frozen (reported) | none | -2.09 mV | tt, 1.6 V, -40 C | extracted, all blocks, 20 samples |
+| closed-loop gain, typical | 38.8 to 40.2 dB | 39.76 dB | tt, vcm 0.72 and 0.90 V | extracted, all blocks |
+| closed-loop gain, every corner | 38.8 to 40.2 dB | 39.74 to 39.77 dB | all | extracted, all blocks |
+| closed-loop gain, every mismatch sample | 38.8 to 40.2 dB | 39.72 to 39.80 dB | tt, vcm 0.90 V | extracted, all blocks, 20 samples |
+| closed-loop gain 40 us after the clock stops | 38.8 to 40.2 dB | 39.77 to 39.79 dB | all | extracted, all blocks |
+| -3 dB bandwidth | 10 kHz or more | 12.19 kHz | ss | extracted, all blocks |
+| -3 dB bandwidth at -40 and 85 C | 10 kHz or more | 11.82 kHz | ss, 85 C | extracted, all blocks |
+| loop phase margin, also at -40 and 85 C | 60 deg or more | 91.3 deg | ff, 85 C | extracted, all blocks |
+| unity-gain phase margin (stretch) | 50 deg or more | 56.9 deg | ff | extracted, all blocks |
+| white noise at 250 kHz (estimate from .noise) | 30 nV/rtHz or less | 23.9 nV/rtHz | ff | extracted, all blocks |
+| the same at -40 and 85 C | 30 nV/rtHz or less | 28.0 nV/rtHz | ss, 85 C | extracted, all blocks |
+| bias start-up from a 10 us ramp | 20 us or less | 12.9 us | ss, 1.6 V | extracted, all blocks |
+| supply current | 120 uA or less | 72.1 uA | tt | extracted, all blocks |
+| output ripple (stretch) and residual ripple | 60 and 3 mVpp or less | 1.78 mVpp | tt | extracted, all blocks, 20 samples |
+| output ripple at ff | 60 mVpp or less | 1.72 mVpp | ff | extracted, all blocks, 5 samples |
+| ripple settling after the clock starts | 60 us or less | 36 us | ss, sample 2 | extracted, all blocks, 5 samples at ss and ff |
+| model ripple against transistors, loop disabled | 20 % or less | 2.11 % | tt, sample 1 | model against extracted, all blocks, 2 samples |
+| model ripple against transistors, loop enabled | 20 % or less | 8.80 % | tt, sample 2 | model against extracted, all blocks, 2 samples |
+| first-stage gain A1 | 42 dB or more | 42.4 dB | ss, 1.6 V, -40 C, vcm 0.90 V | extracted, all blocks |
+| pair VDS - VDSsat | 50 mV or more | 298 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted, all blocks |
+| tail VDS - VDSsat | 50 mV or more | 76 mV | ff, 1.6 V, 85 C, vcm 0.72 V | extracted, all blocks |
+| switch on-resistance, both choppers | 2 kOhm or less | 1.61 kOhm | ss, 1.6 V, -40 C, vcm 0.90 V | extracted, all blocks |
+| v(o1) - v(g), clock held, no mismatch | within +/-0.5 mV | -0.43 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted, all blocks |
+| v(o1) - v(g), chopped, loop running, no mismatch | within +/-0.5 mV | -0.41 mV | ss, 1.6 V, -40 C, vcm 0.90 V | extracted, all blocks |
+| clock non-overlap | 3 to 10 ns | 4.95 to 9.32 ns | ff to ss | extracted, all blocks |
+| phase-to-complement skew | 1 ns or less | 0.18 ns | ff | extracted, all blocks |
+| output swing at 1 % gain compression, 1.6 V (reported) | none | 0.20 to 0.36 V low, 1.08 to 1.30 V high | ff, 85 C sets both worst ends | extracted, all blocks |
+| supply rejection, clock held (reported) | none | 62.1 dB at 1 kHz, 14.3 dB at 250 kHz | ss | extracted, all blocks |
+| area of the six blocks (reported) | none | 50,271 um2 | sum of bounding boxes | layout |
+| phase-line and correction-gate coupling, g1 against g2 and d1 against d2 | 0.2 fF or less | 0.02 fF | chop_stage | extracted capacitors |
+| second-stage gain A2 | 14.6 dB or more | 27.2 dB | ff | stage2 extracted, own configuration |
+| bias unit current at tt | 1.25 to 3 uA | 2.46 uA | tt | bias extracted, own configuration |
+| clkgen shortest gap | 3 ns or more | 4.91 ns | ff | clkgen extracted, own configuration |
+| fbnet ratio as a gain | 39.5 to 40.2 dB | 40.0 dB | all | fbnet extracted, own configuration |
+| rrl loop gain per chop period | 0.25 to 0.7 | 0.32 to 0.57 | ss to ff | rrl extracted, own configuration |
 
 The offset rows at 0.72 V, at the duty-cycle ends and with the loop disabled,
 the gain mismatch and clock-stop rows, the ripple-reduction rows, the rows at
-both temperature ends and the last ten rows are the project's own. The last
-two and the area come from `signoff/chop_stage.toml`, which also passes Magic
-and KLayout DRC with zero errors and netgen LVS. The three planted circuit
-faults (start-up branch disconnected, one bias multiplier unit on vbn, the
-correction pair's gates crossed) and the planted layout fault (one
-demodulator via left out) are each caught by the row they aim at.
-Both configurations end in SIGNOFF PASS and `signoff/pending` is empty.
-`make check` took 1,815 s and used 11,971 s of user plus system CPU time (GNU
-time) on eight cores in that run.
+both temperature ends, the swing, supply-rejection and area rows and the rows
+below the first-stage gain are the project's own. The last six come from the
+blocks' own configurations, each of which also passes Magic and KLayout DRC
+with zero errors, netgen LVS and capacitance-only extraction. stage2's
+stretch row a2_budget prints 27.2 to 28.3 dB against the 28 dB that the
+architecture's A1 x A2 and A1 budgets leave; the design misses it on the
+schematic too, and the loop's gain rows hold. The planted circuit faults
+(start-up branch disconnected and one bias multiplier unit on vbn, each drawn
+in the layout and the schematic alike, and the correction pair's gates crossed,
+caught by rrl's loop-gain row) and the planted layout fault (one demodulator
+via left out) are each caught by the row they aim at. Every configuration ends
+in SIGNOFF PASS and `signoff/pending` is empty. `make check` took 1,818 s and
+used 12,310 s of user plus system CPU time (GNU time) on eight cores in that
+run, over the budget of 12,000 s; the changes after it are in `doc/runs.rst`.
 
 ## Ports
 
