@@ -28,10 +28,9 @@ cl out 0 10p
 * klu: a quarter less time than the default solver on these transients
 .option klu
 
-* the injected charge cancels between the two levels, so a loose trtol costs the gain little:
-* trtol 20 moved it by at most 0.02 dB against the default 7 at ss, ff and one tt sample, in 60 %
-* of the time
-.option trtol=20
+* trtol 12 moved the gain by at most 0.034 dB against the default 7 at ss, ff and one tt sample,
+* in three quarters of the time; trtol 20 moved it by 0.17 dB at ss and vcm 0.9 V
+.option trtol=12
 
 .control
 set num_threads=1

@@ -427,3 +427,12 @@ the same runs at ff to the specification's 60 mVpp. The planted fault moved to
 rrl's own configuration, whose loop-gain bench instances the amplifier from
 amp.spice: with the pair crossed it gives a loop gain of -0.34 at ss and -2.9
 at ff, in three short runs in place of five offset runs.
+
+Gain bench too loose at trtol 20
+--------------------------------
+
+trtol 20 on the gain bench moved the gain by at most 0.02 dB at three points
+checked against the default 7, but the clean-clone run of a130e43 gave
+39.91 dB at ss and vcm 0.9 V, where trtol 7 gives 39.74 dB. The check had
+left that point out. The gain bench now runs at trtol 12, which moved ss at
+both common modes, ff and one tt sample by at most 0.034 dB.

@@ -439,6 +439,13 @@ ripple, within its bound of 0.0049 mVpp. The old figures of this page, the
 spectrum and the offset against chop frequency, were not made again on this
 file.
 
+Every record on this page predates the drawing of every block and the two
+model terms that it brought (the cp packets at the loop's edges and fb's
+capacitance during the gap, in the Behavioural model chapter). None was made
+again on the extracted blocks. A parameter file written before those terms
+lacks q_cp_ph1, q_cp_ph2 and cn_gap, and ``tools/records.py`` refuses it, so
+``make model-params`` must be run again before any record target.
+
 .. figure:: spectrum_loop.png
 
    Output spectrum with the ripple-reduction loop enabled, bridge at balance

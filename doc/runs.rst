@@ -100,11 +100,11 @@ build machine with two cores finishes within two hours.
      - chop_stage
      - 25.9 s
      - 11,971 s
-   * - first run with every block drawn, fbnet of 200 units, a helper's runs beside it
+   * - first run with every block drawn, fbnet of 200 units, other runs on the machine beside it
      - all six
      - 39.2 s
      - 15,706 s
-   * - fbnet of 72 units, 200 ns step limit, a helper's runs beside it
+   * - fbnet of 72 units, 200 ns step limit, other runs on the machine beside it
      - all six
      - 35.2 s
      - 13,804 s
@@ -117,13 +117,20 @@ build machine with two cores finishes within two hours.
      - all six
      - 28.2 s
      - 12,310 s
+   * - clean clone of a130e43: gain bench at trtol 20, swing step 200 uV
+     - all six
+     - 27.7 s
+     - 11,837 s
 
 The mean is the wall time of the offset runs, eight at a time. After the
-f15f437 run the gain bench was given trtol 20 (the injected charge cancels
-between its two levels; the gain moved by at most 0.02 dB at ss, ff and one
-tt sample, and a run took 12 to 14 s in place of 20 to 21 s) and the swing
-sweep a step of 200 uV (both ends moved by under 1 mV at ff, 1.6 V), which
-together take about 270 s off the f15f437 figure. A tighter offset bench was
+f15f437 run the swing sweep was given a step of 200 uV (both ends moved by
+under 1 mV at ff, 1.6 V) and the gain bench trtol 20, which took 473 s off
+in the a130e43 run (1,756 s) but moved the gain at ss and vcm 0.9 V from 39.74
+to 39.91 dB, although three other points had moved by at most 0.02 dB. The
+gain bench now runs at trtol 12, which moved ss, ff and one tt sample by at
+most 0.034 dB against the default 7 and takes a quarter off each run, about
+50 s of CPU more than trtol 20 over the 26 gain runs. The last clean-clone
+run, on the final commit, is the figure that CI prints. A tighter offset bench was
 tried and refused: trtol 13 and 14 moved single samples by 1 to 2.3 uV, a
 charge tolerance of 1e-13 C halved the run time but moved samples by up to
 3.2 uV, a 400 ns step limit saved nothing, and ending the record at 100 or
