@@ -121,6 +121,10 @@ build machine with two cores finishes within two hours.
      - all six
      - 27.7 s
      - 11,837 s
+   * - clean clone of e7d4d7c: gain bench at trtol 12
+     - all six
+     - 28.4 s
+     - 12,207 s
 
 The mean is the wall time of the offset runs, eight at a time. After the
 f15f437 run the swing sweep was given a step of 200 uV (both ends moved by
@@ -129,8 +133,11 @@ in the a130e43 run (1,756 s) but moved the gain at ss and vcm 0.9 V from 39.74
 to 39.91 dB, although three other points had moved by at most 0.02 dB. The
 gain bench now runs at trtol 12, which moved ss, ff and one tt sample by at
 most 0.034 dB against the default 7 and takes a quarter off each run, about
-50 s of CPU more than trtol 20 over the 26 gain runs. The last clean-clone
-run, on the final commit, is the figure that CI prints. A tighter offset bench was
+50 s of CPU more than trtol 20 over the 26 gain runs. The clean-clone run of
+e7d4d7c (1,789 s) used 12,207 s, over the budget: its gain runs took 441 s in
+all, and its offset runs averaged 28.4 s against 27.7 s in the a130e43 run
+with the same offset bench, so the offset runs alone vary by about 3 % (300 s)
+from run to run. The budget stands open in ``signoff/pending``. A tighter offset bench was
 tried and refused: trtol 13 and 14 moved single samples by 1 to 2.3 uV, a
 charge tolerance of 1e-13 C halved the run time but moved samples by up to
 3.2 uV, a 400 ns step limit saved nothing, and ending the record at 100 or

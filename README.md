@@ -148,9 +148,12 @@ schematic too, and the loop's gain rows hold. The planted circuit faults
 in the layout and the schematic alike, and the correction pair's gates crossed,
 caught by rrl's loop-gain row) and the planted layout fault (one demodulator
 via left out) are each caught by the row they aim at. Every configuration ends
-in SIGNOFF PASS and `signoff/pending` is empty. `make check` took 1,818 s and
-used 12,310 s of user plus system CPU time (GNU time) on eight cores in that
-run, over the budget of 12,000 s; the changes after it are in `doc/runs.rst`.
+in SIGNOFF PASS. `make check` took 1,818 s and used 12,310 s of user plus
+system CPU time (GNU time) on eight cores in that run, over the budget of
+12,000 s. After two more bench changes the last clean-clone run (commit
+e7d4d7c, the same verdicts) used 12,207 s, so the CPU budget is the one open
+item in `signoff/pending`; `doc/runs.rst` gives every run and what was
+tried.
 
 ## Ports
 
