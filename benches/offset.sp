@@ -29,9 +29,9 @@ cl out 0 10p
 * klu took a loop-enabled run at ss from 31 to 24 s and moved its offset by 0.02 uV
 .option klu
 
-* trtol 12 against the default 7 moved eleven samples by at most 0.6 uV and saved an eighth of
-* the time, which keeps the sign-off within its cpu budget with every block extracted; trtol 14
-* moved two of them by 2 uV
+* trtol 12 against the default 7 moved eleven samples by at most 0.6 uV; in the sign-off runs
+* it took the mean offset run from 30.0 to 28.2 s with every block extracted. trtol 14 moved two
+* of the samples by 2 uV
 .option trtol=12
 
 .control

@@ -402,8 +402,9 @@ faster with the offset 0.1 uV away. The offset bench's step limit went from
 twentieth. The next ``make check`` still used 13,111 s, 30 s for each of the
 378 offset runs against 25.9 s before. The offset bench now runs at trtol 12
 in place of 7, which moved eleven samples by at most 0.6 uV (trtol 14 moved
-two by 2 uV) and saves about an eighth of each run, and the crossed-correction
-fault moved to rrl's configuration.
+two by 2 uV) and took the mean run from 30.0 to 28.2 s, and the crossed-correction
+fault moved to rrl's configuration. The clean-clone run of e7d4d7c still used
+12,207 s, so the budget stands open in signoff/pending.
 
 Bias faults no longer reaching the circuit
 ------------------------------------------
