@@ -76,8 +76,8 @@ xpr2 r2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 xpre e pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clock-loss detector
-* r1 charges through ph1 and is emptied by ph2, r2 the other way round. a phase held for about
-* two periods lets its ramp reach the inverter's threshold, and dead rises
+* r1 charges through ph1 and is emptied by ph2, r2 the other way round. a held phase lets its
+* ramp reach the inverter's threshold, and dead rises
 xcr1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xcr2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xer1 r1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

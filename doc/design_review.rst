@@ -6,7 +6,8 @@ a second reading of the plan (clock duty cycle and input common mode), one
 change made during design (the feedback tap's source resistance), the
 eight findings of a review of the first landed circuit (rows 14 to 21), and
 the eleven findings of the reviews of the signed-off design and of the
-ripple-reduction plan (rows 22 to 32). Each
+ripple-reduction plan (rows 22 to 32), and one finding of a reading of the
+README and the datasheet against the circuit (row 33). Each
 row gives the failing case, its severity, the fix, and the row or run that now
 covers it. Row names are those of ``signoff/chopamp.toml``, its included
 limits and ``signoff/chop_stage.toml``.
@@ -260,9 +261,8 @@ limits and ``signoff/chop_stage.toml``.
      - A held or stopped clock with rrl high closes a static integrating loop
        that freezes the output.
      - serious
-     - A clock-loss detector resets the integrator about two periods after the
-       last phase edge (5 to 12 us over the corners) and releases it 4.5 to
-       11 us after edges return.
+     - A clock-loss detector resets the integrator when the clock stops and
+       releases it 4.5 to 11 us after edges return.
      - ``clock_stop_gain``, and every held-clock bench, which sees the loop in
        reset
    * - 31
@@ -278,3 +278,10 @@ limits and ``signoff/chop_stage.toml``.
        .ci/run prints the user plus system time of ``make check``, which
        ``doc/runs.rst`` records with the run table.
      - the CI log and ``doc/runs.rst``
+   * - 33
+     - The README and datasheet claimed more than the circuit does: the offset
+       at 1.98 V, the loop's cancellation at 1.6 V and cold, ripple settling
+       after power-up, and the clock-loss time.
+     - moderate
+     - Each claim now states its conditions and failing case.
+     - none; no row runs these cases

@@ -289,14 +289,6 @@ Loop gain of the ripple-reduction loop
    it a third larger the ripple at ff rang for several periods (recorded in
    the design failures).
 
-Clock loss and return
-   A copy of the clockstop bench whose clock is held high from 20 to 40 us
-   and runs again from its rising edge at 40 us was run at each corner
-   (schematic of every cell, no mismatch, loop enabled). rst rose 8.0 us
-   (tt), 12.3 us (ss) and 5.2 us (ff) after the clock stopped, and fell
-   7.0 us (tt), 10.9 us (ss) and 4.5 us (ff) after it returned, so the loop
-   restarts on a clock that has run for at least a whole period.
-
 Ripple with the loop disabled and enabled
    ``make ripple-modes`` runs the offset bench at tt, 1.8 V, 27 C on the same
    20 mismatch samples with the loop disabled and enabled (every block

@@ -3,7 +3,9 @@
 lignin-chop is a chopper-stabilised two-stage Miller amplifier, delivered as
 hard IP for resistive-bridge sensor chips on SKY130. It is non-inverting with a
 gain of 100 set by on-chip res_high_po feedback, runs from 1.6 to 1.98 V over
--40 to 85 C, and holds the input-referred offset to 100 uV without trim. The
+-40 to 85 C, and holds the input-referred offset to 100 uV without trim at
+1.6 V over -40 to 85 C; at 1.98 V with the input common mode at 0.72 V the
+offset exceeds 100 uV. The
 first stage is chopped at 250 kHz: the input chopper swaps the inputs at the
 gates of an nfet_01v8_lvt pair, and the demodulating chopper swaps the diode
 connection and the output between the pair's two drains, so the offset and
@@ -41,18 +43,20 @@ slow slope of the output cancels and gm3's own offset integrates to zero. The
 correction pair gm4 sits in chop_stage beside the input pair and on its tail,
 with its gates on cp and on ref, and adds a differential current at d1 and d2
 before the demodulator. It is chopped exactly as the offset current is and
-cancels it, so the correction shows only as ripple, never at the baseband.
-Because the correction pair shares the tail, the loads carry exactly nine bias
-units in both modes, and stage2's sink carries eighteen. A clock-loss detector
-holds cp = ref when no phase edge has come for about two periods (5 to 12 us
-over the corners), whenever rrl is low, and in every operating point, and
-releases the loop 4.5 to 11 us (one to three periods over the corners) after
-the clock returns.
+cancels it, so the correction shows as ripple and hardly at the baseband.
+The loop cancels most of the ripple at tt, 1.8 V, 27 C (the table below). At
+1.6 V, -40 C and vcm 0.90 V it fails to, and a part with little offset then
+shows more ripple with rrl high than with rrl low. Because the correction pair
+shares the tail, the loads carry exactly nine bias units in both modes, and
+stage2's sink carries eighteen. A clock-loss detector holds cp = ref when the
+clock stops, whenever rrl is low, and in every operating point, and releases
+the loop 4.5 to 11 us (one to three periods over the corners) after the clock
+returns.
 
 | Mode | rrl | Output ripple | Notes |
 |---|---|---|---|
 | chopped | low | gm1 Vos1 / (2 fchop Cc), 37.6 mVpp | the amplifier as signed off before the loop |
-| ripple-reduced | high | 1.78 mVpp, 21 times less | settles within 36 us of the clock's start at ss and ff |
+| ripple-reduced | high | 1.78 mVpp, 21 times less at tt, 1.8 V, 27 C | settles within 36 us of a clock that starts on a powered, settled amplifier, at ss and ff; after a power-up with the clock running it first grows far above the rrl-low ripple and settles later |
 
 The ripple figures are |mean| + 3 sigma over 20 mismatch samples at tt,
 1.8 V, 27 C, from `make ripple-modes` (every block extracted, commit
@@ -165,7 +169,7 @@ The IP is `chopamp` in `cells/chopamp.spice`; `amp` is the open-loop core.
 | ref | input | bridge reference node, driven by a buffer; the feedback network and the ripple-reduction loop's reference return here |
 | out | output | amplifier output, gain 100 from inp - ref; load up to 10 pF |
 | clk | input | 250 kHz chopping clock, rail to rail; duty cycle 50 +/- 0.3 % (a divide-by-two output, for example). A high clk holds ph1 |
-| rrl | input | high enables the ripple-reduction loop; low, or a clock stopped for about two periods, holds it in reset |
+| rrl | input | high enables the ripple-reduction loop; low, or a stopped clock, holds it in reset |
 | vdd | supply | 1.6 to 1.98 V |
 | vss | supply | ground and substrate |
 
