@@ -125,6 +125,10 @@ build machine with two cores finishes within two hours.
      - all six
      - 28.4 s
      - 12,207 s
+   * - clean clone of fbbac2f: the benches of e7d4d7c, on a slower machine
+     - all six
+     - 79.0 s
+     - 33,540 s
 
 The mean is the wall time of the offset runs, eight at a time. After the
 f15f437 run the swing sweep was given a step of 200 uV (both ends moved by
@@ -137,7 +141,11 @@ most 0.034 dB against the default 7 and takes a quarter off each run, about
 e7d4d7c (1,789 s) used 12,207 s, over the budget: its gain runs took 441 s in
 all, and its offset runs averaged 28.4 s against 27.7 s in the a130e43 run
 with the same offset bench, so the offset runs alone vary by about 3 % (300 s)
-from run to run. The budget stands open in ``signoff/pending``. A tighter offset bench was
+from run to run. The clean-clone run of fbbac2f, whose benches and cells
+are those of e7d4d7c, took 4,837 s and used 33,540 s on a machine where one
+offset run (tt, 85 C, sample 17) took 48 s alone; its mean above is taken
+from the times at which each run's deck and log were written. The budget
+stands open in ``signoff/pending``. A tighter offset bench was
 tried and refused: trtol 13 and 14 moved single samples by 1 to 2.3 uV, a
 charge tolerance of 1e-13 C halved the run time but moved samples by up to
 3.2 uV, a 400 ns step limit saved nothing, and ending the record at 100 or

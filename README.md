@@ -155,8 +155,9 @@ via left out) are each caught by the row they aim at. Every configuration ends
 in SIGNOFF PASS. `make check` took 1,818 s and used 12,310 s of user plus
 system CPU time (GNU time) on eight cores in that run, over the budget of
 12,000 s. After two more bench changes the last clean-clone run (commit
-e7d4d7c, the same verdicts) used 12,207 s, so the CPU budget is the one open
-item in `signoff/pending`; `doc/runs.rst` gives every run and what was
+e7d4d7c, the same verdicts) used 12,207 s, and the clean-clone run of
+fbbac2f, the same benches on a slower machine, used 33,540 s, so the CPU
+budget is the one open item in `signoff/pending`; `doc/runs.rst` gives every run and what was
 tried.
 
 ## Ports
