@@ -275,6 +275,17 @@ The met2 strap that brings deg down to the resistor's head ended at the centre
 of its via1, so Magic and KLayout reported the via's met2 enclosure. The strap
 now ends 0.2 um past the via.
 
+npc short of the start switch's gate contacts
+---------------------------------------------
+
+A KLayout run from a clean checkout of c13aa38 found two contacts on the
+start switch's gate pad in bias enclosed by npc 0.075 um, under the 0.1 um of
+licon.15. The pad's npc was drawn as wide as its 1 um of poly, and the pad
+holds three contacts across 0.85 um. signoff's Magic and KLayout decks passed
+the cell: Magic ignores the drawn npc, and the kit's KLayout deck checks npc
+enclosure only inside areaid:core. The npc of each gate pad now reaches 0.1 um
+past its outer contacts, and a test checks that margin on every drawn block.
+
 MIM top plate led out too close to the capacitor
 ------------------------------------------------
 

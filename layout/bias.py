@@ -114,7 +114,9 @@ def gate_pad(x, length, y, edge, via=True):
     box(LI, x - span / 2 - 0.03, y - 0.165, x + span / 2 + 0.03, y + 0.165)
     box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     box(MET1, x - 0.13, y - 0.17, x + 0.13, y + 0.17)
-    box(NPC, x - length / 2, y - 0.185, x + length / 2, y + 0.185)
+    # npc encloses the contacts by 0.1 um (licon.15), past the poly where the pad is short
+    reach = max(length, span + 0.2) / 2
+    box(NPC, x - reach, y - 0.185, x + reach, y + 0.185)
     if via:
         via1(x, y)
 

@@ -44,3 +44,26 @@ def test_lvtn_around_every_gate_but_the_tail(layers):
     assert len(regular) == 9
     assert not gdstk.boolean(gdstk.offset(regular, 0.36 - 1e-4), layers["lvtn"], "and")
     assert not uncovered(low, 0.18 - 1e-4, layers["lvtn"])
+
+
+LAYOUTS = ["bias", "chop_stage", "clkgen", "fbnet", "rrl", "stage2"]
+
+
+@pytest.mark.parametrize("name", LAYOUTS)
+def test_npc_encloses_every_poly_contact(name, tmp_path):
+    # licon.15: npc encloses each contact on poly by 0.1 um; the kit's KLayout
+    # deck checks npc enclosure only inside areaid:core (licon.6) and Magic's
+    # deck did not flag it either, so the margin is checked on the drawn shapes
+    path = tmp_path / f"{name}.gds"
+    subprocess.run([sys.executable, str(ROOT / "layout" / f"{name}.py"), str(path)], check=True)
+    cell = gdstk.read_gds(path).top_level()[0]
+
+    def shapes(layer, datatype):
+        return [p for p in cell.polygons if (p.layer, p.datatype) == (layer, datatype)]
+
+    npc = gdstk.boolean(shapes(95, 20), [], "or")
+    on_poly = gdstk.boolean(shapes(66, 44), shapes(66, 20), "and")
+    on_poly = gdstk.boolean(on_poly, shapes(65, 20) + shapes(65, 44), "not")
+    assert on_poly
+    short = [c for c in on_poly if uncovered([c], 0.1 - 1e-4, npc)]
+    assert not short, [c.bounding_box() for c in short]

@@ -71,6 +71,11 @@ simulated from its extracted netlist in every row of the amplifier. Only the
 nets between blocks keep estimated wire loads, in `cells/amp.spice` and
 `cells/chopamp.spice`.
 
+Neither DRC deck checks that npc encloses each contact on poly by 0.1 um
+(licon.15): Magic ignores the drawn npc layer and makes its own, and the kit's
+KLayout deck checks npc enclosure only inside areaid:core. `pytest` checks that
+margin on the drawn shapes of all six blocks (`tests/test_layout_markers.py`).
+
 | Block | Size | Area | Matching as drawn | Own row |
 |---|---|---|---|---|
 | chop_stage | 53.7 x 69.4 um | 3,727 um2 | choppers mirror images about the pair's axis, pair ABBA/BAAB with dummies, correction fingers above the outer pair fingers, loads in a checkerboard | switch on-resistance, phase-line coupling |
