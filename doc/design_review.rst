@@ -6,8 +6,9 @@ a second reading of the plan (clock duty cycle and input common mode), one
 change made during design (the feedback tap's source resistance), the
 eight findings of a review of the first landed circuit (rows 14 to 21), and
 the eleven findings of the reviews of the signed-off design and of the
-ripple-reduction plan (rows 22 to 32), and one finding of a reading of the
-README and the datasheet against the circuit (row 33). Each
+ripple-reduction plan (rows 22 to 32), one finding of a reading of the
+README and the datasheet against the circuit (row 33), and one finding of a
+KLayout run of the kit's rules on the drawn blocks (row 34). Each
 row gives the failing case, its severity, the fix, and the row or run that now
 covers it. Row names are those of ``signoff/chopamp.toml``, its included
 limits and ``signoff/chop_stage.toml``.
@@ -285,3 +286,12 @@ limits and ``signoff/chop_stage.toml``.
      - moderate
      - Each claim now states its conditions and failing case.
      - none; no row runs these cases
+   * - 34
+     - Two contacts on the start switch's gate pad in bias were enclosed by
+       npc 0.075 um, under the 0.1 um of licon.15, and neither DRC deck that
+       signoff runs checks npc enclosure outside areaid:core.
+     - serious
+     - The npc of each gate pad in bias reaches 0.1 um past its outer
+       contacts.
+     - ``test_npc_encloses_every_poly_contact`` in
+       ``tests/test_layout_markers.py``, on all six drawn blocks
