@@ -46,7 +46,9 @@ def test_lvtn_around_every_gate_but_the_tail(layers):
     assert not uncovered(low, 0.18 - 1e-4, layers["lvtn"])
 
 
-LAYOUTS = ["bias", "chop_stage", "clkgen", "fbnet", "rrl", "stage2"]
+# every drawing script in layout/, as the Makefile's BLOCKS
+LAYOUTS = sorted(p.stem for p in (ROOT / "layout").glob("*.py") if p.stem != "plot")
+assert LAYOUTS, "no drawing script in layout/"
 
 
 @pytest.mark.parametrize("name", LAYOUTS)
